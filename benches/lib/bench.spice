@@ -1,0 +1,42 @@
+* Bench models shared by the channel decks: host reference sink, photodiodes, scenes
+
+* host's IREF sink
+* The diode lets the pin fall below ground once ue_bias opens the branch in
+* power-down, instead of the ideal source forcing the node to any voltage.
+.subckt ue_host_iref IREF VSS params: iref=10n
+Isink IREF VSS {iref}
+Dclamp VSS IREF ue_host_clamp
+.model ue_host_clamp D is=1e-15 n=1
+.ends ue_host_iref
+
+* photodiode: 100 fF, dark current, photocurrent from PH to VSS
+* The photocurrent starts at i0, ramps to lo at d0, then steps lo -> hi -> lo
+* -> hi -> lo at d1 .. d4 and ends at i5 from d5, each change a ramp of tr.
+.subckt ue_photodiode PH VSS params: lo=0.6n hi=1.4n tr=20u i0=0.6n d0=1n
++ d1=1 d2=2 d3=3 d4=4 d5=5 i5=0.6n
+Cpd PH VSS 100f
+Bdark PH VSS I = 0.1p*pow(2, (temper - 27)/8)
+Iph PH VSS pwl(0 {i0} {d0} {i0} {d0+tr} {lo} {d1} {lo} {d1+tr} {hi} {d2} {hi} {d2+tr} {lo}
++ {d3} {lo} {d3+tr} {hi} {d4} {hi} {d4+tr} {lo} {d5} {lo} {d5+tr} {i5})
+.ends ue_photodiode
+
+* four edges: bright A to C, dark A to C, bright C to A, dark C to A
+* Edge n starts at ten on the first receptor it meets; its neighbours follow
+* one transit apart, and each receptor ramps over a fifth of the transit. The
+* scene may fade in from i0 at ton and out to i5 at toff, all receptors alike.
+.subckt ue_scene4 PHA PHB PHC VSS params: ibg=1n con=0.4 transit=100u te1=1m te2=2m te3=3m te4=4m
++ i0={ibg*(1-con)} ton=1n toff=5 i5={ibg*(1-con)}
+XpdA PHA VSS ue_photodiode lo={ibg*(1-con)} hi={ibg*(1+con)} tr={transit/5} i0={i0} d0={ton}
++ d1={te1} d2={te2} d3={te3+2*transit} d4={te4+2*transit} d5={toff} i5={i5}
+XpdB PHB VSS ue_photodiode lo={ibg*(1-con)} hi={ibg*(1+con)} tr={transit/5} i0={i0} d0={ton}
++ d1={te1+transit} d2={te2+transit} d3={te3+transit} d4={te4+transit} d5={toff} i5={i5}
+XpdC PHC VSS ue_photodiode lo={ibg*(1-con)} hi={ibg*(1+con)} tr={transit/5} i0={i0} d0={ton}
++ d1={te1+2*transit} d2={te2+2*transit} d3={te3} d4={te4} d5={toff} i5={i5}
+.ends ue_scene4
+
+* static scene: dark until ton, then each receptor at its own level
+.subckt ue_scene_static PHA PHB PHC VSS params: ia=1n ib=1n ic=1n ton=1n tr=1u
+XpdA PHA VSS ue_photodiode lo={ia} i0=0 d0={ton} tr={tr} i5={ia}
+XpdB PHB VSS ue_photodiode lo={ib} i0=0 d0={ton} tr={tr} i5={ib}
+XpdC PHC VSS ue_photodiode lo={ic} i0=0 d0={ton} tr={tr} i5={ic}
+.ends ue_scene_static

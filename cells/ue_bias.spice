@@ -1,0 +1,39 @@
+* ue_bias: bias lines from the host's IREF, gated by PD
+.subckt ue_bias VDDA VSSA IREF PD VBN VBP VBN_ON VBN_OFF VBP_M
+
+* power-down inverter
+XMpdp PDB PD VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.06p ad=0.06p ps=1.1u pd=1.1u   $ long L: off leakage in PD
+XMpdn PDB PD VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u $ short L leaks least (halo)
+
+* IREF diode, the VBP reference
+* In PD the header opens the IREF branch and the line is cut from the diode, so
+* the host's sink pulls IREF low while VBP goes to VDDA.
+XMhead VDDR PD VDDA VDDA sg13_lv_pmos w=2u l=0.5u as=0.8p ad=0.8p ps=4.8u pd=4.8u    $ 10 nA at a few mV
+XMref IREF IREF VDDR VDDA sg13_lv_pmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u     $ unit pMOS, 10 nA
+XMpass VBP PD IREF VDDA sg13_lv_pmos w=0.5u l=0.5u as=0.2p ad=0.2p ps=1.8u pd=1.8u  $ gate line only, no DC current
+XMvbp_pd VBP PDB VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+
+* VBN, 10 nA
+XMn_src VBN VBP VDDA VDDA sg13_lv_pmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u     $ 1:1 of IREF
+XMn_ref VBN VBN VSSA VSSA sg13_lv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u     $ unit nMOS, 10 nA
+XMvbn_pd VBN PD VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+
+* VBN_ON, 0.25 nA
+* The diode alone takes an nMOS line to VSSA in PD: a pull-down 0.15 um wide
+* would leak 0.5 nA into the line at fast, 85 C.
+XMon_src VBN_ON VBP VDDA VDDA sg13_lv_pmos w=0.15u l=24u as=0.06p ad=0.06p ps=1.1u pd=1.1u $ W/L 1/40 of the unit
+XMon_ref VBN_ON VBN_ON VSSA VSSA sg13_lv_nmos w=0.3u l=10u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+
+* VBN_OFF, 2.5 nA
+* Well above the unit's 1.3 nA at V_GS = 0 at fast, 85 C, so the line still sets W_off' there.
+XMoff_src VBN_OFF VBP VDDA VDDA sg13_lv_pmos w=0.25u l=4u as=0.1p ad=0.1p ps=1.3u pd=1.3u $ width ratio 1/4 of the unit
+XMoff_ref VBN_OFF VBN_OFF VSSA VSSA sg13_lv_nmos w=0.3u l=10u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+
+* VBP_M, 20 nA from two nMOS units
+* The sinks leak nA at fast, 85 C with VBN at VSSA, so a pMOS opens their branch in PD.
+XMm_sw VBP_M PD MSNK VDDA sg13_lv_pmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XMm_snk1 MSNK VBN VSSA VSSA sg13_lv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XMm_snk2 MSNK VBN VSSA VSSA sg13_lv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XMm_ref VBP_M VBP_M VDDA VDDA sg13_lv_pmos w=0.5u l=4u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XMvbpm_pd VBP_M PDB VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+.ends ue_bias

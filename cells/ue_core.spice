@@ -1,0 +1,17 @@
+* ue_core: detectors and correlation cells of one channel
+.include wires/ue_core_wires.spice
+.subckt ue_core E_AB EB_AB E_BC EB_BC M_R M_L MR ML SR SL EN VBN_ON VBN_OFF VBP_M VDDA VSSA
+
+* detectors
+Xon_ab VDDA VSSA E_AB X_AB VBN_ON EN ue_ondet
+Xon_bc VDDA VSSA E_BC X_BC VBN_ON EN ue_ondet
+Xoff_ab VDDA VSSA EB_AB Y_AB VBN_OFF EN ue_offdet
+Xoff_bc VDDA VSSA EB_BC Y_BC VBN_OFF EN ue_offdet
+
+* correlation: right is OFF(AB) with ON(BC), left is OFF(BC) with ON(AB)
+Xcorr_r VDDA VSSA X_BC Y_AB M_R SR MR VBP_M EN ue_corr
+Xcorr_l VDDA VSSA X_AB Y_BC M_L SL ML VBP_M EN ue_corr
+
+* estimated wiring, dropped once the core is drawn
+Xwires X_AB X_BC Y_AB Y_BC M_R M_L E_AB EB_AB E_BC EB_BC VSSA ue_core_wires
+.ends ue_core
