@@ -1,4 +1,4 @@
-`timescale 1ns/1ps
+`timescale 10ns/10ns
 
 // Wake-up sequencer of the motion channel. While PD is high we hold everything off:
 // detectors and outputs disabled, and rst_pr low, so that the receptors' reset bus is

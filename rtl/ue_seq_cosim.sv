@@ -1,4 +1,4 @@
-`timescale 1ns/1ps
+`timescale 10ns/10ns
 
 // One input and one output vector, because d_cosim takes ports in declaration order
 module ue_seq_cosim (

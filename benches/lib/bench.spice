@@ -1,12 +1,12 @@
 * Bench models shared by the channel decks: host reference sink, photodiodes, scenes
 
-* host's IREF sink
-* The diode lets the pin fall below ground once ue_bias opens the branch in
-* power-down, instead of the ideal source forcing the node to any voltage.
+* host's IREF sink: a current source behind a cascode
+* When ue_bias opens the branch in power-down, the cascode's source falls until
+* its junction to the substrate carries the current, as in a real sink.
 .subckt ue_host_iref IREF VSS params: iref=10n
-Isink IREF VSS {iref}
-Dclamp VSS IREF ue_host_clamp
-.model ue_host_clamp D is=1e-15 n=1
+XMcas IREF CASG CASS VSS sg13_lv_nmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+Vcasg CASG VSS 0.6
+Isink CASS VSS {iref}
 .ends ue_host_iref
 
 * photodiode: 100 fF, dark current, photocurrent from PH to VSS

@@ -1,0 +1,85 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Figures
+are from schematic simulation unless an entry says otherwise.
+
+## Detector sinks set by subthreshold current at fast, 85 C
+
+- Failed: W_on' fell to 113 us and W_off' to 42 us at fast, far below the 300 us
+  and 60 us that overlap needs, while both were long at typical.
+- Cause: at ff, 85 C an sg13_lv nMOS of W = 0.3 um, L = 10 um conducts 1.3 nA at
+  V_GS = 0. A 0.25 nA reference diode then sits at a few mV, and the sink copies
+  1.6 nA (ON) and 3 nA (OFF) instead of its line's current.
+- Fix: the OFF line was raised to 2.5 nA, well above that floor, and the OFF
+  capacitor to 360 fF. The ON capacitor was sized for the current at fast
+  (600 fF); the ON memory is then long at slow, which clearing makes harmless.
+
+## A series pair in the correlation stack leaks too much
+
+- Failed: a stack with one gate low leaked 160 to 180 pA at fast, 85 C, against
+  the 100 pA budget.
+- Cause: narrow devices leak more per um than wide ones. At W = 0.15 um an off
+  pair leaks about 1.1 nA/um, not the 0.4 nA/um measured on 1 um devices.
+- Fix: four minimum devices in series for each gate, with the X group next to M.
+  The stack leaks 96 pA at fast and still sinks over 200 times I_R at slow.
+
+## Edge threshold collapsed at fast
+
+- Failed: theta fell to 5.1 mV at fast, and the comparison node idled near mid-rail.
+- Cause: long sg13_lv nMOS gain 10 to 50 % of their current from V_DS. The nMOS
+  copies in the rectifier, at V_DS near 1.2 V, overshot their diodes by 8 to 13 %,
+  so both branches carried current at balance, and the tail ran at 72 nA.
+- Fix: every nMOS mirror output in ue_edge is cascoded from a local bias, VCN.
+  Theta is 8.6 mV at fast.
+
+## Receptor B offset by gate current at fast, 85 C
+
+- Failed: PHB sat 3.7 mV above PHA and PHC at 60 pA.
+- Cause: gate tunnelling. A pair input draws about 10 pA at ff, 85 C, but the first
+  dummy gate (both devices on the tail node) drew 23 pA.
+- Fix: one dummy device stays on the tail and the other sits on the stage's local
+  supply, where its channel is depleted. The difference fell to 0.05 mV.
+
+## Receptor load too wide for its length
+
+- Failed: a 0.15/15 um load gave V_SG = 105 mV at fast, 85 C, 60 pA, below 4 U_T
+  (123 mV).
+- Cause: W/L of 0.01 was not low enough at that corner.
+- Fix: six 0.5/10 um devices in series (W/L 0.0083). V_SG is 147 mV there.
+
+## Reset sink leaked in power-down
+
+- Failed: with RST_PR high during power-down, each receptor drew 13.5 nA at fast,
+  85 C, about 40 nA for the channel.
+- Cause: the reset sink's VBN device conducts about 5 nA/um at V_GS = 0 there, and
+  with RST_PR high its path from the loads through the reset bus was open.
+- Fix: ue_seq now holds RST_PR low in power-down and asserts it from the release
+  on, so the reset bus is clamped to VSSA while PD is high.
+
+## Power-down current in the bias generator
+
+- Failed: ue_bias drew 11 nA in power-down at fast, 85 C.
+- Cause: the two VBN sinks that set VBP_M conduct at V_GS = 0.
+- Fix: a pMOS gated by PD opens their branch.
+
+## Transient stalls at sub-nA nodes
+
+- Failed: channel and block benches stopped with "timestep too small", first at
+  the IREF node, then at about 6 us after the power-down release.
+- Cause: the stalls followed the solver's settings rather than the circuit, and
+  moved with each change. A series pMOS switch carrying IREF at almost zero V_DS,
+  an ideal current source with a diode clamp as the host's sink, and the default
+  limit of 10 Newton iterations a time point each played a part.
+- Fix: ue_bias opens the IREF branch with a header at the diode's source, and the
+  line to the consumers passes through a switch that carries no DC current. The
+  host's sink is a current source behind a kit cascode. The configuration sets
+  itl4 = 100 and a tighter charge tolerance.
+
+## Digital time reversal in the co-simulation
+
+- Failed: ngspice printed "time reversal" from the Icarus shim when it rejected a
+  step just after a clock edge, and the run was voided.
+- Cause: the shim reports any backward step of more than one Verilog time unit,
+  which was 1 ns.
+- Fix: the sequencer's time unit is 10 ns, so steps rejected within one unit pass
+  silently. Its events move by at most 10 ns, against a 10 us clock.
