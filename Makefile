@@ -4,7 +4,7 @@ RTL_BUILD := build/rtl
 CORNER ?= typical
 CONFIG := signoff/umbraedge.toml
 BLOCKS := pr_block edge_block bias_block det_block corr_block
-CHANNEL := func_typ dir_slow dir_fast mc_dir wake pd_current active_current c20
+CHANNEL := func_typ dir_slow dir_fast mc_dir wake pd_current active_current c20 mark
 
 .PHONY: all rtl test clean blocks $(BLOCKS) $(CHANNEL)
 

@@ -3,10 +3,10 @@
 .subckt ue_core E_AB EB_AB E_BC EB_BC M_R M_L MR ML SR SL EN VBN_ON VBN_OFF VBP_M VDDA VSSA
 
 * detectors
-Xon_ab VDDA VSSA E_AB X_AB VBN_ON EN ue_ondet
-Xon_bc VDDA VSSA E_BC X_BC VBN_ON EN ue_ondet
-Xoff_ab VDDA VSSA EB_AB Y_AB VBN_OFF EN ue_offdet
-Xoff_bc VDDA VSSA EB_BC Y_BC VBN_OFF EN ue_offdet
+Xon_ab VDDA VSSA E_AB X_AB VBN_ON EN VBP_M ue_ondet
+Xon_bc VDDA VSSA E_BC X_BC VBN_ON EN VBP_M ue_ondet
+Xoff_ab VDDA VSSA EB_AB Y_AB VBN_OFF EN VBP_M ue_offdet
+Xoff_bc VDDA VSSA EB_BC Y_BC VBN_OFF EN VBP_M ue_offdet
 
 * correlation: right is OFF(AB) with ON(BC), left is OFF(BC) with ON(AB)
 Xcorr_r VDDA VSSA X_BC Y_AB M_R SR MR VBP_M EN ue_corr

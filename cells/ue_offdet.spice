@@ -1,5 +1,5 @@
 * ue_offdet: OFF-set detector
-.subckt ue_offdet VDDA VSSA EB Y VBN_OFF EN
+.subckt ue_offdet VDDA VSSA EB Y VBN_OFF EN VBP_M
 
 * coupling cap
 * Top plate on Y, so the bottom plate's parasitic sits on the driven input.
@@ -9,7 +9,10 @@ XC1 Y EB cap_cmim w=15.5u l=15.5u                                               
 XMsink Y G VSSA VSSA sg13_lv_nmos w=0.3u l=10u as=0.12p ad=0.12p ps=1.4u pd=1.4u       $ VBN_OFF unit, 2.5 nA
 
 * sink gate: VBN_OFF while EN, else VDDA
-XMup G EN VDDA VDDA sg13_lv_pmos w=0.15u l=10u as=0.06p ad=0.06p ps=1.1u pd=1.1u       $ long L: leaks little onto G
+* The clamp's pull-up is fed by a VBP_M unit: in power-down VBP_M sits at VDDA, so
+* G is not driven to VDDA, where the sink's gate tunnelling alone drew 17 nA at fast.
+XMfeed P VBP_M VDDA VDDA sg13_lv_pmos w=0.5u l=4u as=0.2p ad=0.2p ps=1.8u pd=1.8u         $ VBP_M unit, 20 nA
+XMup G EN P VDDA sg13_lv_pmos w=0.15u l=10u as=0.06p ad=0.06p ps=1.1u pd=1.1u              $ long L: leaks little onto G
 XMpass1 G EN N1 VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 XMpass2 N1 EN VBN_OFF VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u $ series pair: PD leakage into the line
 .ends ue_offdet

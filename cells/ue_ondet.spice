@@ -1,5 +1,5 @@
 * ue_ondet: ON-set detector
-.subckt ue_ondet VDDA VSSA E X VBN_ON EN
+.subckt ue_ondet VDDA VSSA E X VBN_ON EN VBP_M
 
 * coupling cap
 * Top plate on X, so the bottom plate's parasitic sits on the driven input.
@@ -9,7 +9,10 @@ XC1 X E cap_cmim w=20u l=20u                                                    
 XMsink X G VSSA VSSA sg13_lv_nmos w=0.3u l=10u as=0.12p ad=0.12p ps=1.4u pd=1.4u       $ VBN_ON unit, 0.25 nA
 
 * sink gate: VBN_ON while EN, else VDDA
-XMup G EN VDDA VDDA sg13_lv_pmos w=0.15u l=10u as=0.06p ad=0.06p ps=1.1u pd=1.1u       $ long L: leaks little onto G
+* The clamp's pull-up is fed by a VBP_M unit: in power-down VBP_M sits at VDDA, so
+* G is not driven to VDDA, where the sink's gate tunnelling alone drew 17 nA at fast.
+XMfeed P VBP_M VDDA VDDA sg13_lv_pmos w=0.5u l=4u as=0.2p ad=0.2p ps=1.8u pd=1.8u         $ VBP_M unit, 20 nA
+XMup G EN P VDDA sg13_lv_pmos w=0.15u l=10u as=0.06p ad=0.06p ps=1.1u pd=1.1u              $ long L: leaks little onto G
 XMpass1 G EN N1 VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 XMpass2 N1 EN VBN_ON VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u $ series pair: PD leakage into the line
 .ends ue_ondet

@@ -35,7 +35,7 @@ XMn OUT G 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 * then a pulse from 3500u to 3600u clears a live memory
 Vin_on in_on 0 pwl(0 {vdd} 100u {vdd} 101u 0 3300u 0 3301u {vdd} 3500u {vdd} 3501u 0 3600u 0 3601u {vdd})
 Xdrv_on vdda in_on e_on drive
-Xon vdda 0 e_on x_on vbn_on en ue_ondet
+Xon vdda 0 e_on x_on vbn_on en vbp_m ue_ondet
 Xcorr_on vdda 0 x_on vdda m_on s_on mr_on vbp_m en ue_corr
 Vs_on s_on 0 0
 
@@ -43,7 +43,7 @@ Vs_on s_on 0 0
 * EB rises at 100u and falls at 900u; pulse from 3500u to 3540u
 Vin_off in_off 0 pwl(0 {vdd} 101u {vdd} 102u 0 901u 0 902u {vdd} 3501u {vdd} 3502u 0 3541u 0 3542u {vdd})
 Xdrv_off vdda in_off eb_off drive
-Xoff vdda 0 eb_off y_off vbn_off en ue_offdet
+Xoff vdda 0 eb_off y_off vbn_off en vbp_m ue_offdet
 Xcorr_off vdda 0 vdda y_off m_off s_off mr_off vbp_m en ue_corr
 Vs_off s_off 0 0
 
@@ -59,8 +59,8 @@ Vin_ab in_ab 0 pwl(0 0 102.5u 0 103.5u {vdd} 202.5u {vdd} 203.5u 0
 + 2002.5u 0 2003.5u {vdd} 2022.5u {vdd} 2023.5u 0)
 Xdrv_bc vdda in_bc e_bc drive
 Xdrv_ab vdda in_ab eb_ab drive
-Xon_pair vdda 0 e_bc x_bc vbn_on en ue_ondet
-Xoff_pair vdda 0 eb_ab y_ab vbn_off en ue_offdet
+Xon_pair vdda 0 e_bc x_bc vbn_on en vbp_m ue_ondet
+Xoff_pair vdda 0 eb_ab y_ab vbn_off en vbp_m ue_offdet
 Xcorr_pair vdda 0 x_bc y_ab m_r s_r mr vbp_m en ue_corr
 Vs_r s_r 0 0
 

@@ -62,18 +62,21 @@ are from schematic simulation unless an entry says otherwise.
 - Cause: the two VBN sinks that set VBP_M conduct at V_GS = 0.
 - Fix: a pMOS gated by PD opens their branch.
 
-## Transient stalls at sub-nA nodes
+## Transient stalls at the edge stages' output transitions
 
-- Failed: channel and block benches stopped with "timestep too small", first at
-  the IREF node, then at about 6 us after the power-down release.
-- Cause: the stalls followed the solver's settings rather than the circuit, and
-  moved with each change. A series pMOS switch carrying IREF at almost zero V_DS,
-  an ideal current source with a diode clamp as the host's sink, and the default
-  limit of 10 Newton iterations a time point each played a part.
-- Fix: ue_bias opens the IREF branch with a header at the diode's source, and the
-  line to the consumers passes through a switch that carries no DC current. The
-  host's sink is a current source behind a kit cascode. The configuration sets
-  itl4 = 100 and a tighter charge tolerance.
+- Failed: channel and block benches stopped with "timestep too small" at E
+  transitions (6 us after the power-down release, and as edges passed), naming a
+  different node each time (IREF, PD, or none).
+- Cause: the stall followed the integration method, not one node. It stayed with
+  the host's sink replaced by a voltage source, the kit's MIM capacitors replaced
+  by plain ones and the co-simulation replaced by sources, and it moved with every
+  change of abstol, gmin, rshunt, chgtol or itl4. Gear of order 2 rang at these
+  switching points; backward Euler and damped trapezoidal runs went through.
+- Fix: the configuration runs gear of order 1 (backward Euler) with itl4 = 100.
+  The charge per edge at typical moved by under 0.5 % against a completed gear-2
+  run of the same deck. On the way, ue_bias lost its series switch in the IREF
+  branch (a header at the diode's source opens it now), and the host's sink
+  became a current source behind a kit cascode.
 
 ## Digital time reversal in the co-simulation
 
