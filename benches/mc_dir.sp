@@ -1,7 +1,7 @@
 Umbraedge mc_dir: four 40 % edges, 100 us transit, 100 pA, one mismatch sample
 .param vddd=1.2
 .param t_release=50u transit=100u
-.param te1=1.0m te2=2.5m te3=4.0m te4=5.5m t_stop=7.0m
+.param te1=0.8m te2=2.0m te3=3.2m te4=4.4m t_stop=5.6m
 .csparam te1={te1}
 .csparam te2={te2}
 .csparam te3={te3}

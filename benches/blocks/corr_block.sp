@@ -47,7 +47,6 @@ Xpull vdda 0 0 0 mr_force sr_force mrr vbp_m en ue_corr
 Vsr sr_force 0 0
 
 .tran 0.2u 1700u
-.option abstol=1e-15
 
 .control
 run

@@ -84,9 +84,6 @@ Xl_off vdda mr_off logic_in
 Xl_r vdda mr logic_in
 
 .tran 0.2u 3800u 0 0.25u
-* A node shunt, a lower gmin and the 0.25 us step cap make the solver stalls at the
-* edges (timestep too small, near ue_bias's nA nodes) rarer. The shunt draws 0.1 pA a volt.
-.option rshunt=1e13 gmin=1e-15
 
 .control
 run
