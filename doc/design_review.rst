@@ -30,7 +30,7 @@ the part that would show it does not exist yet.
      - Stack of nMOS only. The OFF detector couples the edge stage's
        complement EB and rests at VSSA with an nMOS sink.
      - ``corr_block`` (M at its lowest); ``dir_slow``, ``dir_fast`` at slow
-     - STATUS1
+     - covered on the schematic: ``dir_slow`` and ``dir_fast`` met at slow
    * - 2
      - A wide receptor load sits a few mV from V_SG = 0 at fast, 85 C, 60 pA,
        so it is not logarithmic and a 40 % edge falls below the threshold.
@@ -38,7 +38,7 @@ the part that would show it does not exist yet.
      - Load W/L of 0.01 (0.15/15 um), V_SG of 4 U_T or more at fast, 85 C,
        60 pA; headroom checked at slow, 1.4 nA.
      - ``pr_block``, ``edge_block`` (V_SG, V_DS at both ends); ``dir_slow`` at fast
-     - STATUS2
+     - covered on the schematic: V_SG 148 mV at fast, 60 pA; ``dir_slow`` met at fast
    * - 3
      - Gate area for matching puts about 300 fF on each receptor node. At
        100 us, 100 pA, 85 C the receptor's time constant exceeds the transit,
@@ -49,7 +49,7 @@ the part that would show it does not exist yet.
        60 us or more and W_on' of 300 us or more at every corner, so either
        order overlaps. Settle of 50 cycles, VALID at about 650 us.
      - ``mc_dir`` at 85 C; ``wake`` at every corner
-     - STATUS3
+     - covered on the schematic: ``wake`` met at every corner; ``mc_dir`` at 85 C is open (34 of 40 samples)
    * - 4
      - Active levels disagree across the sequencer boundary, so the outputs are
        always high and the receptors stay shorted after wake-up.
@@ -57,7 +57,7 @@ the part that would show it does not exist yet.
      - One table of active levels: RST_PR, EN_DET, EN, MR, ML and PD are active
        high, and mot = valid & m.
      - ``func_typ``; the sequencer's testbench
-     - STATUS4
+     - covered by ``func_typ`` (met); the sequencer's testbench is not built
    * - 5
      - One off device in the stack of the null cell leaks nA at fast, 85 C, so
        the null charge exceeds 10 % of a small preferred charge.
@@ -65,7 +65,7 @@ the part that would show it does not exist yet.
      - Each stack gate is a series pair of narrow devices, and I_R is 20 nA so
        that the preferred charge is about 1 pC or more.
      - ``corr_block`` (stack leakage at fast); ``dir_slow`` at fast
-     - STATUS5
+     - covered on the schematic: four devices a gate, ``dir_slow`` null ratio 0.03 at fast
    * - 6
      - An nMOS clamp on a memory node beside a sub-nA sink discharges the node
        in tens of us at fast, 85 C, and a few um of off nMOS across the supply
@@ -74,14 +74,14 @@ the part that would show it does not exist yet.
      - No nMOS on X or Y but the biased sink, which is also the clamp. Every
        supply path in power-down is blocked by stacked or long devices.
      - ``det_block`` (W_on', W_off' at fast); ``pd_current`` at fast
-     - STATUS6
+     - covered on the schematic: ``pd_current`` met at fast (35.8 nA); W_off' is 59.9 us at fast in ``det_block``, 0.1 us under the plan's budget
    * - 7
      - In power-down the edge stage's comparison node floats, and its buffer
        can draw several uA at fast, 85 C.
      - serious
      - A device gated by PD pulls that node to the rail that makes E low.
      - ``pd_current``, which also prints V(E)
-     - STATUS7
+     - covered on the schematic: ``pd_current`` met, E below 1 uV in power-down
    * - 8
      - At slow the preferred charge depends on the OFF detector's swing, so a
        few fF of wiring on Y move it by 15 %, and a model fitted on the
@@ -90,7 +90,7 @@ the part that would show it does not exist yet.
      - C_off of 100 fF or more. The model takes its timing from block benches
        on the extracted core, at the same corner.
      - ``model_agree`` at every corner
-     - STATUS8
+     - not built: the core is not drawn and the model does not exist; C_off is 360 fF
    * - 9
      - A Monte Carlo run with only two edges sees one sign of the summed
        offsets of the two edge stages, so half of the failing samples pass.
@@ -98,21 +98,21 @@ the part that would show it does not exist yet.
      - ``mc_dir`` runs all four edges and scores a sample 1 only when all four
        are right.
      - ``mc_dir``
-     - STATUS9
+     - open: ``mc_dir`` runs all four edges; 33 of 40 samples at -40 C and 34 of 40 at 85 C, against 38
    * - 10
      - If the channel wires the core's six cells itself, the direction rows
        keep running on their schematics after the core is drawn.
      - minor
      - ``ue_channel`` instantiates ``ue_core`` by name.
      - the note of ``signoff run`` that the core comes from its extraction
-     - STATUS10
+     - not built: ``ue_channel`` instantiates ``ue_core``, which is not drawn yet
    * - 11
      - At 20 % contrast and 100 pA the receptor difference peaks near 8.5 mV,
        below the threshold, so the stretch figure ``correct_100p`` reads 0.
      - minor (stretch)
      - None within the offset budget. Recorded as an expected miss.
      - ``c20``
-     - STATUS11
+     - open as expected: ``correct_100p`` reads 0 at every corner; ``correct_1n`` is met
    * - 12
      - A dark power-down: each receptor rests at its dark level and the light
        returns at release (A 69 pA, B and C 60 pA). Node B must fall 215 mV at
@@ -125,7 +125,7 @@ the part that would show it does not exist yet.
        few time constants. The wake bench starts dark and turns the light on
        at release.
      - ``wake`` (dark start); ``pr_block`` (settling after reset)
-     - STATUS12
+     - covered on the schematic: ``wake`` met at every corner from a dark start; B settles 352 us after reset with the sink, 1636 us without it
    * - 13
      - A narrow mark: its second edge reaches the far location while the first
        edge's OFF pulse is still high there, so the null cell conducts as long
@@ -133,6 +133,7 @@ the part that would show it does not exist yet.
      - serious
      - W_off' gets a maximum at every corner as well as its minimum, and the
        datasheet states the least edge spacing, 2T + W_off'. A bench of a
-       two-edge mark at that spacing, in both directions.
+       two-edge mark at that spacing, in both directions, is the project's own
+       row ``mark_dir``.
      - ``det_block`` (W_off' range); the mark bench
-     - STATUS13
+     - open: W_off' is bounded (60 to 87 us); ``mark`` at 2T + 100 us is met at typical and fast but gives a null pulse at slow, because the receptors' lag adds to 2T + W_off'

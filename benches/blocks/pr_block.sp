@@ -1,8 +1,10 @@
 Photoreceptor block bench: load V_SG, reset leakage, wake-up settling
 * Receptors A, B, C on one EQ bus, loaded by both edge stages as in the channel.
-* Power-down and dark until 50 us, then bias and light (A 140 pA, B and C 60 pA)
-* with RST high until 150 us, then released. Two more receptors give V_SG at
-* 1.4 nA and the reset leakage out of PH.
+* Power-down and dark until 50 us, then bias and light (A 140 pA, B and C 60 pA),
+* RST high from 70 us to 170 us, as ue_seq drives it. A second set has no reset
+* sink (its gate held off), so its reset only joins the nodes, and shows how slowly
+* a receptor falls from its dark level. Two more receptors give V_SG at 1.4 nA
+* and the reset leakage out of PH.
 
 Vdd vdda 0 {vdd}
 Vddpr vddpr 0 {vdd}
@@ -22,7 +24,7 @@ Vpd pdsrc 0 pwl(0 {vdd} 50u {vdd} 50.02u 0)
 Rpd pdsrc pd 1k
 Vpdb pdbsrc 0 pwl(0 0 50u 0 50.02u {vdd})
 Rpdb pdbsrc pdb 1k
-Vrst rstsrc 0 pwl(0 {vdd} 150u {vdd} 150.02u 0)
+Vrst rstsrc 0 pwl(0 0 70u 0 70.02u {vdd} 170u {vdd} 170.02u 0)
 Rrst rstsrc rst 1k
 Vrstlow rstlowsrc 0 0
 Rrstlow rstlowsrc rstlow 1k
@@ -40,6 +42,24 @@ Bdkc phc 0 I=1e-13*pwr(2,(temper-27)/8)
 Ipha pha 0 pwl(0 0 50u 0 50.02u 140p)
 Iphb phb 0 pwl(0 0 50u 0 50.02u 60p)
 Iphc phc 0 pwl(0 0 50u 0 50.02u 60p)
+
+* the same receptors with no reset sink
+* Their sink's gate sits 0.3 V below VSSA, so it is off even at fast, 85 C.
+Vsinkoff vbnoff 0 -0.3
+Xpra2 vdda 0 pha2 rst eq2 vbnoff ue_pr
+Xprb2 vdda 0 phb2 rst eq2 vbnoff ue_pr
+Xprc2 vdda 0 phc2 rst eq2 vbnoff ue_pr
+Cpda2 pha2 0 100f
+Cpdb2 phb2 0 100f
+Cpdc2 phc2 0 100f
+Bdka2 pha2 0 I=1e-13*pwr(2,(temper-27)/8)
+Bdkb2 phb2 0 I=1e-13*pwr(2,(temper-27)/8)
+Bdkc2 phc2 0 I=1e-13*pwr(2,(temper-27)/8)
+Ipha2 pha2 0 pwl(0 0 50u 0 50.02u 140p)
+Iphb2 phb2 0 pwl(0 0 50u 0 50.02u 60p)
+Iphc2 phc2 0 pwl(0 0 50u 0 50.02u 60p)
+Xab2 vdda 0 pd pha2 phb2 phc2 eab2 ebab2 vbn vbp ue_edge
+Xbc2 vdda 0 pd phb2 phc2 pha2 ebc2 ebbc2 vbn vbp ue_edge
 
 * edge stages as gate load
 Xab vdda 0 pd pha phb phc eab ebab vbn vbp ue_edge
@@ -76,26 +96,31 @@ Eleak3 eqleak2 0 phref 0 1
 Xprleak2 vdda 0 phleak2 rstlow eqleak2 vbn ue_pr
 
 .tran 0.2u 3.65m
-.save v(vdda) v(pha) v(phb) v(phc) v(phhi) v(eq) i(vddpr) i(vhold1) i(vhold2)
+.save v(vdda) v(pha) v(phb) v(phc) v(phb2) v(phhi) v(eq) i(vddpr) i(vhold1) i(vhold2)
 
 .control
 run
 let vsup = mean(v(vdda))
 
-* power-down current of one receptor, dark, RST high
+* power-down current of one receptor, dark, RST low
 meas tran ipd avg i(vddpr) from=20u to=50u
-let ipd_rst_na = -1e9*ipd/3
-echo "ipd_rst_na = $&ipd_rst_na"
+let ipd_na = -1e9*ipd/3
+echo "ipd_na = $&ipd_na"
 
-* settling of B after release at 150 us
+* settling of B after release at 170 us, with and without the reset sink
 meas tran vbfinal find v(phb) at=3.65m
 meas tran vbearly find v(phb) at=3.15m
 let verr = abs(v(phb) - vbfinal)
-meas tran tlast when verr=2m fall=last from=150u
-let settle_b_us = 1e6*(tlast - 150u)
+meas tran tlast when verr=2m fall=last from=170u
+let settle_b_us = 1e6*(tlast - 170u)
 let drift_b_mv = 1000*abs(vbfinal - vbearly)
 echo "settle_b_us = $&settle_b_us"
 echo "drift_b_mv = $&drift_b_mv"
+meas tran vb2final find v(phb2) at=3.65m
+let verr2 = abs(v(phb2) - vb2final)
+meas tran tlast2 when verr2=2m fall=last from=170u
+let settle_b_nosink_us = 1e6*(tlast2 - 170u)
+echo "settle_b_nosink_us = $&settle_b_nosink_us"
 
 * load V_SG
 let vsg_60p_mv = 1000*(vsup - vbfinal)

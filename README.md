@@ -35,9 +35,57 @@ The detectors and the correlation cells form `ue_core`, the part that will be
 drawn. `ue_channel` is the analog top, and `ue_seq` is the wake-up sequencer in
 SystemVerilog, which runs with the transistors through ngspice's `d_cosim`.
 
+## Operation
+
+After the host releases PD, `ue_seq` holds the receptors in reset for 10 clock
+cycles (100 kHz), lets them settle for 50, enables the detectors and raises VALID
+5 cycles later. During reset a sink on the shared reset bus pulls every receptor
+to the bright side, so that each settles upward after a dark power-down, which a
+logarithmic receptor does quickly. MOT_R and MOT_L are MR and ML gated by VALID.
+
+A pulse on MR means an edge moving from A to C, a pulse on ML one moving from C
+to A. The charge that the correlation stack sinks during the pulse leaves by SR
+or SL, about I_R (30 nA) times the overlap of the OFF pulse with the ON memory,
+1 to 3 pC an edge. The null cell passes only its stack's leakage.
+
+The two edges of a narrow mark must be far enough apart, or the trailing edge
+correlates with the OFF pulse that the leading edge left at the far location,
+and the null cell fires. The least spacing is about 2T + W_off', where T is the
+transit time between neighbouring receptors, plus the receptors' lag. W_off' is
+bounded by 100 us at every corner, and the `mark` bench checks a two-edge mark
+at 2T + 100 us in both directions. That spacing holds at typical and fast but
+not yet at slow, so the least spacing is not established yet.
+
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/umbraedge.toml` on
+2026-12-19, at commit c66d558, and from the schematic: every block runs as
+transistors with junction areas and estimated wire loads, and nothing is drawn
+or extracted yet. Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V,
+-40 C; fast is ff, 1.32 V, 85 C.
+
+| row | limit | typical | slow | fast | status |
+|---|---|---|---|---|---|
+| func_typ: edges right of 4 (100 us, 1 nA) | at least 4 | 4 | | | met |
+| func_typ: null over preferred charge | at most 0.10 | 0.0002 | | | met |
+| dir_slow: edges right of 4 (500 us, 100 pA) | at least 4 | 4 | 4 | 4 | met |
+| dir_slow: null over preferred charge | at most 0.10 | 0.0002 | 0.0001 | 0.030 | met |
+| dir_fast: edges right of 4 (20 us, 1 nA) | at least 4 | 4 | 4 | 4 | met |
+| dir_fast: null over preferred charge | at most 0.10 | 0.0009 | 0.0006 | 0.043 | met |
+| mc_dir: share of 40 samples right on all 4 edges (100 us, 100 pA) | at least 0.95 | | 0.825 at -40 C, 0.85 at 85 C | | missed |
+| wake: power-down release to VALID (us) | at most 1000 | 722.5 | 722.5 | 722.5 | met |
+| wake: motion pulses after VALID | at most 0 | 0 | 0 | 0 | met |
+| pd_current: supply current in power-down (nA) | at most 100 | 1.4 | 0.15 | 35.8 | met |
+| active_current: supply current, valid, 1 nA (uA) | at most 1.5 | 0.368 | | | met |
+| mark: edges right of 4, two-edge mark at 2T + 100 us (20 us, 1 nA) | at least 4 | 4 | 2 | 4 | missed |
+| c20 (stretch): edges right of 4 at 20 %, 1 nA | at least 4 | 4 | | | met |
+| c20 (stretch): edges right of 4 at 20 %, 100 pA | at least 4 | 0 | | | missed, as the review expected |
+| model_agree, model_sweep, sequencer testbench and flow | | | | | not built |
+
+The mark row is the project's own; every other row is the specification's. The
+rows that are missed or not built are listed, with their reasons, in
+`signoff/pending`. The block benches' figures at typical are in
+`doc/block_benches.md`.
 
 ## Setting up
 

@@ -86,3 +86,24 @@ are from schematic simulation unless an entry says otherwise.
   which was 1 ns.
 - Fix: the sequencer's time unit is 10 ns, so steps rejected within one unit pass
   silently. Its events move by at most 10 ns, against a 10 us clock.
+
+## Mismatch yield of the first cut
+
+- Failed: ``mc_dir`` at slow gave 33 of 40 samples right on all four edges at
+  -40 C and 34 of 40 at 85 C, against 38.
+- Cause: at 85 C the receptor difference of a 100 us, 100 pA edge peaks close to
+  the threshold, so with the stage offsets some edges give no pulse at all. At
+  -40 C some dark edges give no pulse, and some give a pulse in the null cell, as
+  the order of the ON-set and the OFF-set turns round.
+- Fix: not made yet. The threshold's margin against the stage offset and the
+  receptors' time constant at 100 pA are the first things to revisit.
+
+## A narrow mark at 2T + 100 us at slow
+
+- Failed: at slow, 20 us transit, 1 nA, the trailing edge of a mark 2T + 100 us
+  behind its leading edge gave a null pulse of 0.19 pC beside the right pulse.
+- Cause: the OFF pulse at the far location starts only when the last receptor
+  has caught up, a receptor lag that 2T + W_off' leaves out, and W_off' is
+  longest at slow (87 us in ``det_block``).
+- Fix: not made yet. The least spacing has to include the lag, or W_off' has to
+  spread less across the corners.
