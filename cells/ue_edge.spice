@@ -4,54 +4,54 @@
 
 * supply header, open in power-down
 * Without it the off tail (V_GS = 0) still leaks about 20 nA at ff, 85 C.
-XMheader VDDL PD VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMheader VDDL PD VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u  $ wide: a few mV drop at 200 nA
 
 * cascode bias
 * Long sg13_lv nMOS gain 10 to 50 % of current from V_DS, so every nMOS mirror output
 * is cascoded to hold its V_DS at that of its diode. VCN is one mirror diode stack
 * plus one cascode V_GS, both at the density of the 20 nA copies.
-XMbias1 VCN VBP VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMbias2 VCN VBP VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMbiascas VCN VCN VCNB VSSA sg13_lv_nmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-XMbiasdiodea VCNB VCNB VCNM1 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XMbias1 VCN VBP VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ VBP unit
+XMbias2 VCN VBP VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ VBP unit, two for 20 nA
+XMbiascas VCN VCN VCNB VSSA sg13_lv_nmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u  $ as the copies' cascodes, at their density
+XMbiasdiodea VCNB VCNB VCNM1 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ as the copies' diode stacks
 XMbiasdiodeb VCNM1 VCNB VCNM2 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMbiasdiodec VCNM2 VCNB VCNM3 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMbiasdioded VCNM3 VCNB VSSA VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 * tail, 4 x 10 nA
-XMtail1 TAILB VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XMtail1 TAILB VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ VBN unit
 XMtail2 TAILB VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMtail3 TAILB VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMtail4 TAILB VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMtailcas TAIL VCN TAILB VSSA sg13_lv_nmos w=8u l=1u ng=1 as=3.2p ad=3.2p ps=16.8u pd=16.8u
+XMtailcas TAIL VCN TAILB VSSA sg13_lv_nmos w=8u l=1u ng=1 as=3.2p ad=3.2p ps=16.8u pd=16.8u  $ keeps the tail current off the PH level
 
 * input pair, two in series each: 40 um2 for offset, W/L 0.1 to keep V_DS at ff
-XMinp1 D1 INP P1 VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMinp1 D1 INP P1 VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u  $ 40 um2 an input for offset
 XMinp2 P1 INP TAIL VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-XMinn1 D2 INN P2 VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMinn1 D2 INN P2 VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u  $ matched to XMinp1
 XMinn2 P2 INN TAIL VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
 * dummy gate, no current
 * A pair input draws gate tunnelling current (about 10 pA at ff, 85 C), most of it
 * where the channel is inverted near the tail. Two devices on the tail would draw
 * twice that, so the second one sits on VDDL, where its channel stays depleted.
-XMdummy1 TAIL IND TAIL VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-XMdummy2 VDDL IND VDDL VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMdummy1 TAIL IND TAIL VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u  $ pair device size, S = D on the tail
+XMdummy2 VDDL IND VDDL VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u  $ on VDDL: its channel stays depleted
 
 * loads and their copies, 60 um2 each for the mirror offset
-XMload1 D1 D1 VDDL VDDA sg13_lv_pmos w=10u l=6u ng=1 as=4p ad=4p ps=20.8u pd=20.8u
-XMcopy1j J2 D1 VDDL VDDA sg13_lv_pmos w=10u l=6u ng=1 as=4p ad=4p ps=20.8u pd=20.8u
+XMload1 D1 D1 VDDL VDDA sg13_lv_pmos w=10u l=6u ng=1 as=4p ad=4p ps=20.8u pd=20.8u  $ 60 um2: mirror offset under 1.5 %
+XMcopy1j J2 D1 VDDL VDDA sg13_lv_pmos w=10u l=6u ng=1 as=4p ad=4p ps=20.8u pd=20.8u  $ matched to the load
 XMcopy1n N1 D1 VDDL VDDA sg13_lv_pmos w=10u l=6u ng=1 as=4p ad=4p ps=20.8u pd=20.8u
 XMload2 D2 D2 VDDL VDDA sg13_lv_pmos w=10u l=6u ng=1 as=4p ad=4p ps=20.8u pd=20.8u
 XMcopy2j J1 D2 VDDL VDDA sg13_lv_pmos w=10u l=6u ng=1 as=4p ad=4p ps=20.8u pd=20.8u
 XMcopy2n N2 D2 VDDL VDDA sg13_lv_pmos w=10u l=6u ng=1 as=4p ad=4p ps=20.8u pd=20.8u
 
 * nMOS copies, 1u x 40u stacks for the mirror offset, cascoded
-XMdiode1a N1 N1 N1M1 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XMdiode1a N1 N1 N1M1 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ 1u x 40u stack: mirror offset
 XMdiode1b N1M1 N1 N1M2 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMdiode1c N1M2 N1 N1M3 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMdiode1d N1M3 N1 VSSA VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMsinkcas1 J1 VCN K1 VSSA sg13_lv_nmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XMsinkcas1 J1 VCN K1 VSSA sg13_lv_nmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u  $ holds V_DS at the diode's
 XMsink1a K1 N1 K1M1 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMsink1b K1M1 N1 K1M2 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMsink1c K1M2 N1 K1M3 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
@@ -67,9 +67,9 @@ XMsink2c K2M2 N2 K2M3 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u 
 XMsink2d K2M3 N2 VSSA VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 * rectifier: J1 carries (I1 - I2)+, J2 carries (I2 - I1)+, each mirrored 2:5 onto CMP
-XMrect1_1 J1 J1 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XMrect1_1 J1 J1 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ two units: the 2 of the 2:5 ratio
 XMrect1_2 J1 J1 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMout1_1 CMP J1 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XMout1_1 CMP J1 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ five units onto CMP set theta
 XMout1_2 CMP J1 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMout1_3 CMP J1 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMout1_4 CMP J1 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
@@ -83,26 +83,26 @@ XMout2_4 CMP J2 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd
 XMout2_5 CMP J2 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 * threshold, one VBN unit against 2.5 abs(I1 - I2)
-XMthreshold CMPB VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMthresholdcas CMP VCN CMPB VSSA sg13_lv_nmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMthreshold CMPB VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ VBN unit, I_th
+XMthresholdcas CMP VCN CMPB VSSA sg13_lv_nmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u  $ high-impedance comparison node
 
 * power-down: CMP low makes E low
-XMpdtop CMP PD PDMID VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.06p ad=0.06p ps=1.1u pd=1.1u
+XMpdtop CMP PD PDMID VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.06p ad=0.06p ps=1.1u pd=1.1u  $ series pair: leaks little onto CMP
 XMpdbottom PDMID PD VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.06p ad=0.06p ps=1.1u pd=1.1u
 
 * first buffer stage, pull-down starved to one VBN unit
 * CMP moves slowly near the trip point, so this stage alone sees its crowbar current.
-XMfirstp S1 CMP VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.06p ad=0.06p ps=1.1u pd=1.1u
-XMfirstn S1 CMP STARVE VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.06p ad=0.06p ps=1.1u pd=1.1u
-XMstarve STARVE VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XMfirstp S1 CMP VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.06p ad=0.06p ps=1.1u pd=1.1u  $ minimum, L 0.5u: little crowbar
+XMfirstn S1 CMP STARVE VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.06p ad=0.06p ps=1.1u pd=1.1u  $ minimum
+XMstarve STARVE VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ VBN unit: starves the first stage
 
 * output inverters
-XMep E S1 VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XMen E S1 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.06p ad=0.06p ps=1.1u pd=1.1u
-XMs2p S2 S1 VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.06p ad=0.06p ps=1.1u pd=1.1u
-XMs2n S2 S1 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.06p ad=0.06p ps=1.1u pd=1.1u
-XMebp EB S2 VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XMebn EB S2 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.06p ad=0.06p ps=1.1u pd=1.1u
+XMep E S1 VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u  $ drives 600 fF within 0.2 us
+XMen E S1 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.06p ad=0.06p ps=1.1u pd=1.1u  $ minimum
+XMs2p S2 S1 VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.06p ad=0.06p ps=1.1u pd=1.1u  $ minimum, L 0.5u
+XMs2n S2 S1 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.06p ad=0.06p ps=1.1u pd=1.1u  $ minimum
+XMebp EB S2 VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u  $ drives 360 fF within 0.2 us
+XMebn EB S2 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.06p ad=0.06p ps=1.1u pd=1.1u  $ minimum
 
 Xwires VSSA TAIL D1 D2 N1 N2 J1 J2 CMP S1 S2 E EB ue_edge_wires
 .ends

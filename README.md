@@ -35,6 +35,37 @@ The detectors and the correlation cells form `ue_core`, the part that will be
 drawn. `ue_channel` is the analog top, and `ue_seq` is the wake-up sequencer in
 SystemVerilog, which runs with the transistors through ngspice's `d_cosim`.
 
+## Blocks and pins
+
+Each block is one subcircuit in `cells/`, with its ports in this order. RST,
+RST_PR, EN, EN_DET, PD, MR and ML are active high; M_R and M_L rest high.
+
+| block | ports | function |
+|---|---|---|
+| ue_channel | VDDA VSSA PD IREF PHA PHB PHC RST_PR EN_DET MR ML SR SL | analog top of one channel |
+| ue_pr | VDDA VSSA PH RST EQ VBN | logarithmic receptor: pMOS diode load on PH, reset switch to the bus EQ, reset sink on EQ |
+| ue_edge | VDDA VSSA PD INP INN IND E EB VBN VBP | E high while abs(INP - INN) exceeds theta (about 7.8 mV); IND is a dummy gate that evens the receptors' loads |
+| ue_ondet | VDDA VSSA E X VBN_ON EN VBP_M | ON-set memory: MIM capacitor from E, one biased nMOS sink that clamps while EN is low |
+| ue_offdet | VDDA VSSA EB Y VBN_OFF EN VBP_M | OFF-set pulse: the same on EB |
+| ue_corr | VDDA VSSA X Y M S MR VBP_M EN | ratioed pull-up I_R on M, nMOS stack gated by X and Y returning to S, squaring inverter to MR |
+| ue_core | E_AB EB_AB E_BC EB_BC M_R M_L MR ML SR SL EN VBN_ON VBN_OFF VBP_M VDDA VSSA | two ON and two OFF detectors and the two correlation cells |
+| ue_bias | VDDA VSSA IREF PD VBN VBP VBN_ON VBN_OFF VBP_M | bias lines from IREF (10 nA sunk by the host), off in power-down |
+| ue_seq (`rtl/ue_seq.sv`) | clk pd mr ml, rst_pr en_det valid mot_r mot_l | wake-up counter and output gating, on the logic supply |
+
+Every bias line is the gate of a diode-connected reference device, and a block
+takes its current by using exactly that device. In brackets is what one such
+device draws at 0.6 V in `bias_block` at typical (schematic): the long nMOS
+devices gain current from V_DS, which `ue_edge` cascodes away, and VBP_M takes
+its current from two VBN devices.
+
+| line | device | design current |
+|---|---|---|
+| VBN | nMOS 1/4 um | 10 nA (13.7 nA) |
+| VBP | pMOS 1/4 um | 10 nA (10.1 nA) |
+| VBN_ON | nMOS 0.3/10 um | 0.25 nA (0.31 nA) |
+| VBN_OFF | nMOS 0.3/10 um | 2.5 nA (3.2 nA) |
+| VBP_M | pMOS 0.5/4 um | 20 nA (30.4 nA) |
+
 ## Operation
 
 After the host releases PD, `ue_seq` holds the receptors in reset for 10 clock
