@@ -2,10 +2,6 @@ Umbraedge dir_fast: four 40 % edges, 20 us transit, 1 nA
 .param vddd=1.2
 .param t_release=50u transit=20u
 .param te1=1.0m te2=2.0m te3=3.0m te4=4.0m t_stop=5.0m
-.csparam te1={te1}
-.csparam te2={te2}
-.csparam te3={te3}
-.csparam te4={te4}
 
 .include ../cells/ue_channel.spice
 .include lib/bench.spice
@@ -15,15 +11,5 @@ Umbraedge dir_fast: four 40 % edges, 20 us transit, 1 nA
 Xscene pha phb phc 0 ue_scene4 ibg=1n con=0.4 transit={transit} te1={te1} te2={te2} te3={te3} te4={te4}
 
 .tran 0.5u {t_stop} 0 1u
-.control
-save i(vsr) i(vsl) v(mot_r) v(mot_l) v(valid) v(mr) v(ml)
-run
-set wr_singlescale
-set wr_vecnames
-wrdata chan.dat v(mot_r) v(mot_l) i(vsr) i(vsl) v(valid) v(mr) v(ml)
-echo "$&te1 R bright" > edges.dat
-echo "$&te2 R dark" >> edges.dat
-echo "$&te3 L bright" >> edges.dat
-echo "$&te4 L dark" >> edges.dat
-.endc
+.include lib/direction_run.spice
 .end

@@ -2,10 +2,6 @@ Umbraedge mark: a two-edge mark at the least edge spacing, 2T + 100 us, both way
 .param vddd=1.2
 .param t_release=50u transit=20u spacing={2*transit+100u}
 .param te1=1.0m te2={te1+spacing} te3=2.0m te4={te3+spacing} t_stop=3.0m
-.csparam te1={te1}
-.csparam te2={te2}
-.csparam te3={te3}
-.csparam te4={te4}
 
 .include ../cells/ue_channel.spice
 .include lib/bench.spice
@@ -16,15 +12,5 @@ Umbraedge mark: a two-edge mark at the least edge spacing, 2T + 100 us, both way
 Xscene pha phb phc 0 ue_scene4 ibg=1n con=0.4 transit={transit} te1={te1} te2={te2} te3={te3} te4={te4}
 
 .tran 0.5u {t_stop} 0 1u
-.control
-save i(vsr) i(vsl) v(mot_r) v(mot_l) v(valid) v(mr) v(ml)
-run
-set wr_singlescale
-set wr_vecnames
-wrdata chan.dat v(mot_r) v(mot_l) i(vsr) i(vsl) v(valid) v(mr) v(ml)
-echo "$&te1 R bright" > edges.dat
-echo "$&te2 R dark" >> edges.dat
-echo "$&te3 L bright" >> edges.dat
-echo "$&te4 L dark" >> edges.dat
-.endc
+.include lib/direction_run.spice
 .end

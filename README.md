@@ -147,7 +147,7 @@ reason, in `signoff/pending`.
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `cells/wires/` holds the estimated wire loads, kept apart so that they can be dropped once a block is drawn |
 | `rtl/` | `ue_seq` and its wrapper for `d_cosim` |
-| `benches/` | channel benches; `benches/blocks/` the block benches; `benches/lib/` the photodiode model, scenes, host pins and the sequencer's harness |
+| `benches/` | channel benches; `benches/blocks/` the block benches; `benches/lib/` the photodiode model, scenes, host pins, the sequencer's harness and the four-edge run |
 | `meas/` | Tcl post scripts that turn a bench's waveforms into figures |
 | `tests/` | tcltest suites; `tests/cases/` their inputs |
 | `signoff/` | the configuration, the locked limits and the list of open items |
