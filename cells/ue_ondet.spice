@@ -8,7 +8,7 @@ XC1 X E cap_cmim w=20u l=20u                                                    
 * sink and clamp
 XMsink X G VSSA VSSA sg13_lv_nmos w=0.3u l=10u as=0.12p ad=0.12p ps=1.4u pd=1.4u       $ VBN_ON unit, 0.25 nA
 
-* sink gate: VBN_ON while EN, else VDDA
+* sink gate: VBN_ON while EN, else pulled up from a VBP_M unit
 * The clamp's pull-up is fed by a VBP_M unit: in power-down VBP_M sits at VDDA, so
 * G is not driven to VDDA, where the sink's gate tunnelling alone drew 17 nA at fast.
 XMfeed P VBP_M VDDA VDDA sg13_lv_pmos w=0.5u l=4u as=0.2p ad=0.2p ps=1.8u pd=1.8u         $ VBP_M unit, 20 nA

@@ -78,6 +78,17 @@ are from schematic simulation unless an entry says otherwise.
   branch (a header at the diode's source opens it now), and the host's sink
   became a current source behind a kit cascode.
 
+## Operating point at -40 C
+
+- Failed: at slow every channel bench's operating point failed (gmin and source
+  stepping), ngspice fell back to a transient operating point, and then aborted
+  in the co-simulation with "corrupted size vs. prev_size".
+- Cause: at -40 C the nodes between off devices see femtoamps, so their voltages
+  are barely defined for Newton's method.
+- Fix: the configuration adds rshunt = 1e12 (1 pS on every node) and raises itl1
+  and itl2. The operating point then converges at slow, and the abort did not
+  recur.
+
 ## Digital time reversal in the co-simulation
 
 - Failed: ngspice printed "time reversal" from the Icarus shim when it rejected a
