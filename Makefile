@@ -4,11 +4,12 @@ RTL_BUILD := build/rtl
 CORNER ?= typical
 CONFIG := signoff/umbraedge.toml
 BLOCKS := pr_block edge_block bias_block det_block corr_block
-CHANNEL := func_typ dir_slow dir_fast mc_dir wake pd_current active_current c20 mark
+CHANNEL := func_typ dir_slow dir_fast mc_dir wake pd_current active_current c20 mark offset_dir
+CROSSED := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_cap_bcs,ff_cap_wcs
 
-.PHONY: all rtl test clean blocks $(BLOCKS) $(CHANNEL)
+.PHONY: all rtl test clean blocks crossed $(BLOCKS) $(CHANNEL)
 
-all: rtl
+all: rtl layout
 
 # Wake-up sequencer for ngspice's d_cosim (Icarus)
 rtl: $(RTL_BUILD)/ue_seq.vvp
@@ -27,5 +28,28 @@ $(BLOCKS) $(CHANNEL): rtl
 
 blocks: $(BLOCKS)
 
+# Every block bench at the crossed corners, outside CI
+crossed: rtl
+	signoff sim crossed/crossed.toml $(BLOCKS) --corner $(CROSSED) --out build/signoff/crossed
+
 clean:
-	rm -rf $(RTL_BUILD) build/test
+	rm -rf $(RTL_BUILD) build/test build/layout
+
+# Drawn core, from the kit's device generators in Magic, and its picture
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout_picture
+
+layout: build/layout/ue_core.gds
+
+# Magic waits at its prompt after an error in a script, so stdin is closed and
+# the GDS itself tells whether the script ran to its end.
+build/layout/ue_core.gds: layout/ue_core.tcl cells/ue_ondet.spice cells/ue_offdet.spice cells/ue_corr.spice
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ue_core.tcl < /dev/null
+	test -s $@
+
+layout_picture: doc/ue_core_layout.png
+
+doc/ue_core_layout.png: build/layout/ue_core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py build/layout/ue_core.gds $@

@@ -1,7 +1,7 @@
 Umbraedge func_typ: four 40 % edges, 100 us transit, 1 nA
 .param vddd=1.2
 .param t_release=50u transit=100u
-.param te1=1.0m te2=2.0m te3=3.0m te4=4.0m t_stop=5.0m
+.param te1=0.8m te2=1.2m te3=1.6m te4=2.0m t_stop=2.4m
 
 .include ../cells/ue_channel.spice
 .include lib/bench.spice

@@ -1,7 +1,7 @@
 Umbraedge mc_dir: four 40 % edges, 100 us transit, 100 pA, one mismatch sample
 .param vddd=1.2
 .param t_release=50u transit=100u
-.param te1=0.8m te2=2.0m te3=3.2m te4=4.4m t_stop=5.6m
+.param te1=0.8m te2=1.6m te3=2.4m te4=3.2m t_stop=4.0m
 
 .include ../cells/ue_channel.spice
 .include lib/bench.spice

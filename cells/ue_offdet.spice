@@ -3,7 +3,12 @@
 
 * coupling cap
 * Top plate on Y, so the bottom plate's parasitic sits on the driven input.
-XC1 Y EB cap_cmim w=15.5u l=15.5u                                                       $ 360 fF: W_off' of 60 us at fast, 5.4 nA there
+XC1a Y EB cap_cmim w=6.28u l=6.28u                                                      $ 360 fF as six 60 fF units: W_off' of 60 us at fast, 5.4 nA there
+XC1b Y EB cap_cmim w=6.28u l=6.28u
+XC1c Y EB cap_cmim w=6.28u l=6.28u
+XC1d Y EB cap_cmim w=6.28u l=6.28u
+XC1e Y EB cap_cmim w=6.28u l=6.28u
+XC1f Y EB cap_cmim w=6.28u l=6.28u
 
 * sink and clamp
 XMsink Y G VSSA VSSA sg13_lv_nmos w=0.3u l=10u as=0.12p ad=0.12p ps=1.4u pd=1.4u       $ VBN_OFF unit, 2.5 nA

@@ -1,9 +1,41 @@
-* ue_ondet: ON-set detector
-.subckt ue_ondet VDDA VSSA E X VBN_ON EN VBP_M
+* ue_ondet: ON-set memory with its inhibit pulse
+.subckt ue_ondet VDDA VSSA E X K CLR VBN_ON VBN_OFF EN VBP_M
 
-* coupling cap
-* Top plate on X, so the bottom plate's parasitic sits on the driven input.
-XC1 X E cap_cmim w=20u l=20u                                                           $ 600 fF: W_on' at fast, where the sink leaks 1.6 nA
+* ON-set pulse, KB low and K high for a few us after E rises
+* K also goes to the other location, whose live memory it clears. It must end
+* well inside the least transit (20 us), or it would clear the other memory on a
+* preferred edge. The pulse is E and a slowly falling copy of not E, so a falling
+* E ends it at once and nothing is pushed below VSSA. D is refilled slowly too:
+* a fast refill beat a falling E through the NAND's trip and fired a pulse there.
+XMdp D E DP VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u        $ minimum
+XMdf DP VBP_M VDDA VDDA sg13_lv_pmos w=0.5u l=4u as=0.2p ad=0.2p ps=1.8u pd=1.8u        $ VBP_M unit: refills D over 2 to 3 us
+XMdn D E DS VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+XMds1 DS VBN_OFF VSSA VSSA sg13_lv_nmos w=0.3u l=10u as=0.12p ad=0.12p ps=1.4u pd=1.4u   $ two VBN_OFF units: 2 to 5 us to the NAND's trip
+XMds2 DS VBN_OFF VSSA VSSA sg13_lv_nmos w=0.3u l=10u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XCd D VSSA cap_cmim w=5u l=5u                                                           $ 37 fF
+
+* pulse gate
+XMnap KB E VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u as=0.06p ad=0.06p ps=1.1u pd=1.1u       $ L 0.5u: off leakage
+XMnbp KB D VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+XMnan KB E NB VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+XMnbn NB D VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+XMkp K KB VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+XMkn K KB VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+
+* memory
+* X is filled by the pulse, not coupled to E, so the memory outlives its own
+* stage's fall: on a slow receptor tail the far stage can fall back first.
+XC1a X VSSA cap_cmim w=6.28u l=6.28u                                                   $ 600 fF as ten 60 fF units: W_on' at fast, where the sink leaks 1.6 nA
+XC1b X VSSA cap_cmim w=6.28u l=6.28u
+XC1c X VSSA cap_cmim w=6.28u l=6.28u
+XC1d X VSSA cap_cmim w=6.28u l=6.28u
+XC1e X VSSA cap_cmim w=6.28u l=6.28u
+XC1f X VSSA cap_cmim w=6.28u l=6.28u
+XC1g X VSSA cap_cmim w=6.28u l=6.28u
+XC1h X VSSA cap_cmim w=6.28u l=6.28u
+XC1i X VSSA cap_cmim w=6.28u l=6.28u
+XC1j X VSSA cap_cmim w=6.28u l=6.28u
+XMcharge X KB VDDA VDDA sg13_lv_pmos w=0.3u l=1u as=0.12p ad=0.12p ps=1.4u pd=1.4u     $ fills 600 fF within 1 us at slow
 
 * sink and clamp
 XMsink X G VSSA VSSA sg13_lv_nmos w=0.3u l=10u as=0.12p ad=0.12p ps=1.4u pd=1.4u       $ VBN_ON unit, 0.25 nA
@@ -15,4 +47,9 @@ XMfeed P VBP_M VDDA VDDA sg13_lv_pmos w=0.5u l=4u as=0.2p ad=0.2p ps=1.8u pd=1.8
 XMup G EN P VDDA sg13_lv_pmos w=0.15u l=10u as=0.06p ad=0.06p ps=1.1u pd=1.1u              $ long L: leaks little onto G
 XMpass1 G EN N1 VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 XMpass2 N1 EN VBN_ON VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u $ series pair: PD leakage into the line
+
+* clear from the other location's pulse
+XMclr1 X CLR C1 VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u      $ minimum: empties 600 fF well inside 1 us
+XMclr2 C1 CLR C2 VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u     $ three in series: 100 pA at fast, 85 C
+XMclr3 C2 CLR VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 .ends ue_ondet

@@ -1,4 +1,5 @@
 corr_block: ue_corr stack, pull-up and squaring inverter
+.include ../../cells/ue_corr.spice
 
 .param vpk={0.95*vdd}
 

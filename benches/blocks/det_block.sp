@@ -1,12 +1,12 @@
-det_block: ON and OFF detectors loaded by ue_corr
+det_block: ON and OFF detectors loaded by ue_corr, and the whole core
+.include ../../cells/ue_core.spice
+.include ../lib/bench.spice
 
 * supplies
 Vdd vdda 0 {vdd}
 
 * bias from ue_bias, IREF sunk by the host
-Iref iref 0 10n
-Rref iref 0 100G
-Cref iref 0 10p
+Xhost iref 0 ue_host_iref iref=10n
 Vpd pd_drive 0 0
 Rpd pd_drive pd 1k
 Xbias vdda 0 iref pd vbn vbp vbn_on vbn_off vbp_m ue_bias
@@ -22,20 +22,21 @@ Cw_vbp_m vbp_m vdda 20f
 Ven en_drive 0 pwl(0 0 20u 0 20.02u {vdd})
 Ren en_drive en 1k
 
-* edge-stage stand-in: kit inverter fed through 10k, 1 us edges
+* edge-stage stand-in: kit inverter fed through 100k from 1 us ramps
+* The output edges then take tens of ns, as from the edge stage. With 10k they
+* were a few ns, and the solver stalled on them at typical and slow.
 * The drivers switch 0.5 to 2 us apart, as two edge stages would.
 .subckt drive VDDA IN OUT
-Rsrc IN G 10k
+Rsrc IN G 100k
 XMp OUT G VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMn OUT G 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 .ends drive
 
 * ON cell, Y held high
-* E rises at 100u and falls at 3300u after the memory has run out,
-* then a pulse from 3500u to 3600u clears a live memory
-Vin_on in_on 0 pwl(0 {vdd} 100u {vdd} 101u 0 3300u 0 3301u {vdd} 3500u {vdd} 3501u 0 3600u 0 3601u {vdd})
+* E rises at 100u and falls at 3300u after the memory has run out
+Vin_on in_on 0 pwl(0 {vdd} 100u {vdd} 101u 0 3300u 0 3301u {vdd})
 Xdrv_on vdda in_on e_on drive
-Xon vdda 0 e_on x_on vbn_on en vbp_m ue_ondet
+Xon vdda 0 e_on x_on k_on 0 vbn_on vbn_off en vbp_m ue_ondet
 Xcorr_on vdda 0 x_on vdda m_on s_on mr_on vbp_m en ue_corr
 Vs_on s_on 0 0
 
@@ -47,31 +48,34 @@ Xoff vdda 0 eb_off y_off vbn_off en vbp_m ue_offdet
 Xcorr_off vdda 0 vdda y_off m_off s_off mr_off vbp_m en ue_corr
 Vs_off s_off 0 0
 
-* right cell of a channel
-* Preferred A to C at 100u transit (a = 100u), null C to A (c = 1000u),
-* preferred again at 20u transit (a = 2000u). E_BC is high from b to c,
-* EB_AB low while E_AB is high (a to b).
-Vin_bc in_bc 0 pwl(0 {vdd} 200.5u {vdd} 201.5u 0 300.5u 0 301.5u {vdd}
-+ 1000.5u {vdd} 1001.5u 0 1100.5u 0 1101.5u {vdd}
-+ 2020.5u {vdd} 2021.5u 0 2040.5u 0 2041.5u {vdd})
-Vin_ab in_ab 0 pwl(0 0 102.5u 0 103.5u {vdd} 202.5u {vdd} 203.5u 0
-+ 1102.5u 0 1103.5u {vdd} 1202.5u {vdd} 1203.5u 0
-+ 2002.5u 0 2003.5u {vdd} 2022.5u {vdd} 2023.5u 0)
-Xdrv_bc vdda in_bc e_bc drive
-Xdrv_ab vdda in_ab eb_ab drive
-Xon_pair vdda 0 e_bc x_bc vbn_on en vbp_m ue_ondet
-Xoff_pair vdda 0 eb_ab y_ab vbn_off en vbp_m ue_offdet
-Xcorr_pair vdda 0 x_bc y_ab m_r s_r mr vbp_m en ue_corr
-Vs_r s_r 0 0
+* whole core, four edge-stage stand-ins
+* Right edges (A to C) at 100u and 1000u, left edges (C to A) at 2000u and 3000u,
+* a right edge at 20u transit at 4000u. In the second and fourth the first stage
+* falls back 40 us after the second, as on a slow receptor tail with unequal
+* thresholds, so only the inhibit keeps the null cell quiet.
+Vc_ab c_ab_in 0 pwl(0 {vdd} 100.5u {vdd} 101.5u 0 200.5u 0 201.5u {vdd}
++ 1000.5u {vdd} 1001.5u 0 1240.5u 0 1241.5u {vdd}
++ 2100.5u {vdd} 2101.5u 0 2200.5u 0 2201.5u {vdd}
++ 3100.5u {vdd} 3101.5u 0 3200.5u 0 3201.5u {vdd}
++ 4000.5u {vdd} 4001.5u 0 4020.5u 0 4021.5u {vdd})
+Vc_bc c_bc_in 0 pwl(0 {vdd} 202.5u {vdd} 203.5u 0 302.5u 0 303.5u {vdd}
++ 1102.5u {vdd} 1103.5u 0 1202.5u 0 1203.5u {vdd}
++ 2002.5u {vdd} 2003.5u 0 2102.5u 0 2103.5u {vdd}
++ 3002.5u {vdd} 3003.5u 0 3240.5u 0 3241.5u {vdd}
++ 4022.5u {vdd} 4023.5u 0 4042.5u 0 4043.5u {vdd})
+Xdrv_cab vdda c_ab_in ce_ab drive
+Xdrv_cabb vdda ce_ab ceb_ab drive
+Xdrv_cbc vdda c_bc_in ce_bc drive
+Xdrv_cbcb vdda ce_bc ceb_bc drive
+Xcore ce_ab ceb_ab ce_bc ceb_bc cm_r cm_l cmr cml csr csl en vbn_on vbn_off vbp_m vdda 0 ue_core
+Vcsr csr 0 0
+Vcsl csl 0 0
 
 * estimated wire loads, as in the core
 Cw_x_on x_on 0 7f
 Cw_y_off y_off 0 7f
-Cw_x_bc x_bc 0 7f
-Cw_y_ab y_ab 0 7f
 Cw_m_on m_on 0 5f
 Cw_m_off m_off 0 5f
-Cw_m_r m_r 0 5f
 
 * MR loads, a logic input each
 .subckt logic_in VDDA A
@@ -81,9 +85,10 @@ C1 A 0 5f
 .ends logic_in
 Xl_on vdda mr_on logic_in
 Xl_off vdda mr_off logic_in
-Xl_r vdda mr logic_in
+Xl_cr vdda cmr logic_in
+Xl_cl vdda cml logic_in
 
-.tran 0.2u 3800u 0 0.25u
+.tran 0.1u 4600u 0 0.1u
 
 .control
 run
@@ -98,31 +103,51 @@ meas tran t_mr_off when v(mr_off)=$&half fall=1
 let w_on_us = 1e6*(t_mr_on - t_e_on)
 let w_off_us = 1e6*(t_mr_off - t_eb_off)
 meas tran x_peak_v max v(x_on) from=100u to=200u
+let e10 = 0.1*vdd_v
+let e90 = 0.9*vdd_v
+meas tran t_e10 when v(e_on)=$&e10 rise=1
+meas tran t_e90 when v(e_on)=$&e90 rise=1
+let e_rise_ns = 1e9*(t_e90 - t_e10)
 meas tran y_peak_v max v(y_off) from=100u to=200u
 
-* clearing: pushes below VSSA after an expired and a live memory
-meas tran x_push_exp_v min v(x_on) from=3290u to=3490u
+* OFF pulse cleared by its own EB falling, after it ran out and while live
 meas tran y_push_exp_v min v(y_off) from=890u to=1000u
-meas tran x_push_v min v(x_on) from=3590u to=3700u
 meas tran y_push_v min v(y_off) from=3530u to=3640u
-meas tran x_clear_v find v(x_on) at=3610u
 meas tran y_clear_v find v(y_off) at=3550u
-meas tran t_mr_on2 when v(mr_on)=$&half fall=2
 meas tran t_mr_off2 when v(mr_off)=$&half fall=2
-meas tran t_e_on2 when v(e_on)=$&half fall=2
 meas tran t_eb_off2 when v(eb_off)=$&half fall=2
-let on_clear_us = 1e6*(t_mr_on2 - t_e_on2)
 let off_clear_us = 1e6*(t_mr_off2 - t_eb_off2)
-meas tran y_ab_before_v find v(y_ab) at=199u
 
-* charge at S: preferred 100u, null 100u, preferred 20u
-meas tran q_pref integ i(Vs_r) from=150u to=950u
-meas tran q_null integ i(Vs_r) from=950u to=1950u
-meas tran q_pref20 integ i(Vs_r) from=1950u to=2800u
-let q_pref_pc = 1e12*q_pref
-let q_null_pc = 1e12*q_null
-let q_pref20_pc = 1e12*q_pref20
-let null_ratio = q_null/q_pref
-print w_on_us w_off_us x_peak_v y_peak_v x_push_exp_v y_push_exp_v x_push_v y_push_v x_clear_v y_clear_v on_clear_us off_clear_us y_ab_before_v q_pref_pc q_null_pc q_pref20_pc null_ratio
+
+* inhibit pulse: K above half VDDA
+meas tran t_k_up when v(k_on)=$&half rise=1
+meas tran t_k_down when v(k_on)=$&half fall=1
+let k_width_us = 1e6*(t_k_down - t_k_up)
+meas tran k_peak_v max v(k_on) from=100u to=120u
+
+* bias line disturbed by the pulses' undershoot, against its level at rest
+meas tran vbn_off_rest find v(vbn_off) at=90u
+meas tran vbn_off_low min v(vbn_off) from=100u to=4600u
+meas tran vbn_off_high max v(vbn_off) from=100u to=4600u
+let vbn_off_dip_mv = 1000*(vbn_off_rest - vbn_off_low)
+let vbn_off_rise_mv = 1000*(vbn_off_high - vbn_off_rest)
+
+* core: right and left cells on preferred and null edges
+meas tran qr1 integ i(Vcsr) from=150u to=950u
+meas tran ql1 integ i(Vcsl) from=150u to=950u
+meas tran qr2 integ i(Vcsr) from=1050u to=1950u
+meas tran ql2 integ i(Vcsl) from=1050u to=1950u
+meas tran ql3 integ i(Vcsl) from=2050u to=2950u
+meas tran qr3 integ i(Vcsr) from=2050u to=2950u
+meas tran ql4 integ i(Vcsl) from=3050u to=3950u
+meas tran qr4 integ i(Vcsr) from=3050u to=3950u
+meas tran qr5 integ i(Vcsr) from=4000u to=4600u
+meas tran ql5 integ i(Vcsl) from=4000u to=4600u
+let core_q_pref_min_pc = 1e12*min(vecmin(qr1), min(vecmin(qr2), min(vecmin(ql3), min(vecmin(ql4), vecmin(qr5)))))
+let core_q_null_max_pc = 1e12*max(vecmax(ql1), max(vecmax(ql2), max(vecmax(qr3), max(vecmax(qr4), vecmax(ql5)))))
+let late_fall_null_pc = 1e12*max(vecmax(ql2), vecmax(qr4))
+let core_null_ratio = core_q_null_max_pc/core_q_pref_min_pc
+print vbn_off_dip_mv vbn_off_rise_mv k_width_us k_peak_v core_q_pref_min_pc core_q_null_max_pc late_fall_null_pc core_null_ratio
+print e_rise_ns w_on_us w_off_us x_peak_v y_peak_v y_push_exp_v y_push_v y_clear_v off_clear_us
 .endc
 .end

@@ -118,3 +118,64 @@ are from schematic simulation unless an entry says otherwise.
   longest at slow (87 us in ``det_block``).
 - Fix: not made yet. The least spacing has to include the lag, or W_off' has to
   spread less across the corners.
+
+## Inhibit with the memory still coupled to E
+
+- Failed: with the inhibit added but X still coupled to E through its capacitor,
+  ``det_block`` at typical gave 0.55 fC of preferred charge (against 2.7 pC) on a
+  right edge whose first stage falls back 40 us after the second.
+- Cause: a falling E pushed its own X below VSSA, so X_BC was gone before the
+  late OFF-set at AB. The inhibit had only moved the failure from the null cell
+  to the preferred one.
+- Fix: X is a capacitor to VSSA, filled by a pMOS during its own ON-set pulse and
+  cleared only by the other location's pulse and its sink.
+
+## ON-set pulse coupled from E
+
+- Failed: the VBN_OFF line dipped by 180 mV at typical each time an E fell, and
+  ``det_block`` stalled ("timestep too small") at slow.
+- Cause: a capacitor from E to K pushed K below VSSA on the falling edge. The
+  pulse's VBN_OFF sinks then conducted backwards, and their channels coupled the
+  step into the line.
+- Fix: the pulse is a NAND of E and a slowly falling copy of not E (D on 37 fF,
+  emptied by two VBN_OFF units). A falling E now ends the pulse at once and no
+  node goes below VSSA.
+
+## Pulse fired by a falling E at fast
+
+- Failed: at fast, in ``det_block``, a right edge whose first stage falls back
+  late gave 0.04 pC of preferred charge and 1.0 pC in the null cell.
+- Cause: D was refilled by a minimum pMOS as soon as E began to fall. At fast it
+  was full before E had crossed the NAND's trip, so the NAND fired a second pulse
+  on the falling edge, which filled X_AB and cleared X_BC.
+- Fix: D is refilled through a VBP_M unit (20 nA), which takes 2 to 3 us, long
+  after E has settled.
+
+## Solver stalls on bench edges and the host reference
+
+- Failed: ``det_block`` stopped with "timestep too small" at the core's E edges,
+  at typical and at slow, naming node iref or pd.
+- Cause: two bench details. The host's IREF model had a bare junction against an
+  ideal current source at the cascode's source, and nothing but device
+  capacitance on the pin. The edge-stage stand-ins, kit inverters fed through
+  10k, gave edges of a few ns, much faster than the edge stage's own.
+- Fix: 1 pF on the host sink's output, the host's 10 pF decoupling capacitor on
+  the IREF pin, and the stand-ins fed through 100k. The drawn core's own bench
+  (``core_pair``) caps the step at 0.1 us instead.
+
+## Layout of the core
+
+- Capacitor rows on top of each other: the upper row was placed from its outer
+  edge as if it were its lower one. LVS saw the top plates shorted and MIMs of
+  the wrong length. Fix: the upper row is placed from its top edge.
+- Vias of the device generator on 0.15 um devices: about 470 DRC errors (M1.b,
+  M1.d, M2.b, V1.b). Fix: the devices are drawn without the generator's vias, and
+  each via1 sits on a Metal1 extension away from the gate.
+- LU.a in the pMOS row: the two 10 um pull-ups were more than 20 um from a well
+  tie. Fix: a tap at the centre end of each half-row.
+- First extracted run of ``core_pair`` gave 0.0003 pC: each K net carried 50 fF
+  of wiring, 15 fF of it to the other K, and the pulse never fired. Fix: each
+  location's pulse gate and the other location's clear stack sit at its own end
+  of the rows, with VSSA shields and a wider pitch. K now carries about 7 fF.
+- Magic waits at its prompt after an error in a script, so ``make layout`` hung.
+  Fix: the target closes its input and checks that the GDS was written.
