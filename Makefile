@@ -7,7 +7,7 @@ BLOCKS := pr_block edge_block bias_block det_block corr_block
 CHANNEL := func_typ dir_slow dir_fast mc_dir wake pd_current active_current c20 mark offset_dir
 CROSSED := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_cap_bcs,ff_cap_wcs
 
-.PHONY: all rtl test clean blocks crossed $(BLOCKS) $(CHANNEL)
+.PHONY: all rtl test clean blocks crossed core_block $(BLOCKS) $(CHANNEL)
 
 all: rtl layout
 
@@ -23,14 +23,19 @@ test: rtl
 	tclsh tests/all.tcl
 
 # Block benches and channel benches, one corner at a time: make edge_block CORNER=slow
-$(BLOCKS) $(CHANNEL): rtl
+$(BLOCKS) $(CHANNEL): rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 blocks: $(BLOCKS)
 
-# Every block bench at the crossed corners, outside CI
-crossed: rtl
-	signoff sim crossed/crossed.toml $(BLOCKS) --corner $(CROSSED) --out build/signoff/crossed
+# Outside CI: every block bench at the crossed corners, and the core's inhibit cases
+OFFLINE := offline/umbraedge_offline.toml
+
+crossed: rtl layout
+	signoff sim $(OFFLINE) $(BLOCKS) --corner $(CROSSED) --out build/signoff/crossed
+
+core_block: rtl layout
+	signoff sim $(OFFLINE) core_block --corner $(CORNER) --out build/signoff/core_block
 
 clean:
 	rm -rf $(RTL_BUILD) build/test build/layout

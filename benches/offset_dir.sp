@@ -10,15 +10,22 @@ Umbraedge offset_dir: four 40 % edges, 100 us transit, 100 pA, edge stages with 
 
 Xscene pha phb phc 0 ue_scene4 ibg=100p con=0.4 transit={transit} te1={te1} te2={te2} te3={te3} te4={te4}
 
-* fixed pair offsets, 3 mV apart
+* fixed pair offsets, 3.5 mV apart
 * Stage ab leans to A above B and stage bc to B below C, so on a dark edge the
 * stage that the edge leaves last has the lower threshold and falls back last,
-* and on a bright edge the first stage barely rises.
+* and on a bright edge the first stage barely rises. Each shift is read back, so
+* a wrong device path voids the run instead of passing silently.
+.csparam shift_ab=3.0m
+.csparam shift_bc=0.5m
 .control
-alter @n.xch.xedge_ab.xminn1.nsg13_lv_nmos[delvto] = 1.5e-3
-alter @n.xch.xedge_ab.xminn2.nsg13_lv_nmos[delvto] = 1.5e-3
-alter @n.xch.xedge_bc.xminp1.nsg13_lv_nmos[delvto] = 1.5e-3
-alter @n.xch.xedge_bc.xminp2.nsg13_lv_nmos[delvto] = 1.5e-3
+alter @n.xch.xedge_ab.xminn1.nsg13_lv_nmos[delvto] = $&shift_ab
+alter @n.xch.xedge_ab.xminn2.nsg13_lv_nmos[delvto] = $&shift_ab
+alter @n.xch.xedge_bc.xminp1.nsg13_lv_nmos[delvto] = $&shift_bc
+alter @n.xch.xedge_bc.xminp2.nsg13_lv_nmos[delvto] = $&shift_bc
+let shift_ab_mv = 500*(@n.xch.xedge_ab.xminn1.nsg13_lv_nmos[delvto] + @n.xch.xedge_ab.xminn2.nsg13_lv_nmos[delvto])
+let shift_bc_mv = 500*(@n.xch.xedge_bc.xminp1.nsg13_lv_nmos[delvto] + @n.xch.xedge_bc.xminp2.nsg13_lv_nmos[delvto])
+echo "shift_ab_mv = $&shift_ab_mv"
+echo "shift_bc_mv = $&shift_bc_mv"
 .endc
 
 .tran 0.5u {t_stop} 0 1u

@@ -7,11 +7,13 @@
 * preferred edge. The pulse is E and a slowly falling copy of not E, so a falling
 * E ends it at once and nothing is pushed below VSSA. D is refilled slowly too:
 * a fast refill beat a falling E through the NAND's trip and fired a pulse there.
-XMdp D E DP VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u        $ minimum
-XMdf DP VBP_M VDDA VDDA sg13_lv_pmos w=0.5u l=4u as=0.2p ad=0.2p ps=1.8u pd=1.8u        $ VBP_M unit: refills D over 2 to 3 us
-XMdn D E DS VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
-XMds1 DS VBN_OFF VSSA VSSA sg13_lv_nmos w=0.3u l=10u as=0.12p ad=0.12p ps=1.4u pd=1.4u   $ two VBN_OFF units: 2 to 5 us to the NAND's trip
-XMds2 DS VBN_OFF VSSA VSSA sg13_lv_nmos w=0.3u l=10u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+* The switches sit at the rails, so the bias devices' channels never swing the
+* full supply and kick their lines.
+XMdp DP E VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u        $ minimum
+XMdf D VBP_M DP VDDA sg13_lv_pmos w=0.5u l=4u as=0.2p ad=0.2p ps=1.8u pd=1.8u           $ VBP_M unit: refills D over 2 to 3 us
+XMds1 D VBN_OFF DS VSSA sg13_lv_nmos w=0.3u l=10u as=0.12p ad=0.12p ps=1.4u pd=1.4u      $ two VBN_OFF units: 2 to 5 us to the NAND's trip
+XMds2 D VBN_OFF DS VSSA sg13_lv_nmos w=0.3u l=10u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XMdn DS E VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 XCd D VSSA cap_cmim w=5u l=5u                                                           $ 37 fF
 
 * pulse gate

@@ -7,6 +7,14 @@ failing case, how serious it is, what was changed, and the bench or run that now
 covers it. A second reading of the plan against the specification added cases
 12 and 13.
 
+Cases 14 to 18 were found in simulations of the first landed channel. The fix
+for cases 14 and 15, the inhibit between the two ON detectors, changed the
+architecture, so its plan ("Plan change: inhibit between the two ON detectors",
+in this folder) was read twice by a reviewer who had no part in it and was given
+only the specification and that plan. Cases 19 to 25 are their findings, each
+worked through with a timing model and single-device decks; case 26 was found
+while building the change.
+
 Status words: *covered* means the named bench runs in ``signoff run`` and its
 figure is met at the corners stated; *open* means the bench runs but the figure
 is not met yet, and the row stands in ``signoff/pending``; *not built* means
@@ -137,3 +145,122 @@ the part that would show it does not exist yet.
        row ``mark_dir``.
      - ``det_block`` (W_off' range); the mark bench
      - open: W_off' is bounded (60 to 87 us); ``mark`` at 2T + 100 us is met at typical and fast but gives a null pulse at slow, because the receptors' lag adds to 2T + W_off'
+   * - 14
+     - A dark edge in the wrong direction at -40 C (``mc_dir``, slow, seed 17,
+       second edge): E_BC fell 40 us before E_AB on the slow receptor tail, so
+       Y_BC met a live X_AB and the left cell sank 1.0 pC. Null rejection rested
+       on the order of the two stages' falling crossings.
+     - serious
+     - Inhibit between the ON detectors: each ON-set pulse clears the other
+       location's memory, and a memory is no longer cleared by its own stage's
+       fall (see cases 19 and 20).
+     - ``offset_dir`` (stages 3 mV apart, -40 C, four edges); ``det_block``
+       (late-fall cases); ``mc_dir``
+     - STATUS14
+   * - 15
+     - An edge gives no pulse at -40 C and 85 C (seed 8): abs(VA - VB) peaked at
+       9.1 mV from a resting offset of -1.3 mV, and E_AB never rose. The
+       threshold's sigma under mismatch is 1.3 to 1.5 mV at slow, -40 C.
+     - serious
+     - FIX15
+     - ``edge_block`` mismatch run at slow, -40 C and 85 C; ``offset_dir``;
+       ``mc_dir``
+     - STATUS15
+   * - 16
+     - The receptor node sets the margin: C_PH is 300 to 400 fF, so a 100 us,
+       100 pA edge gives only about half its swing (9 to 11 mV) at -40 C.
+     - serious
+     - FIX16
+     - ``pr_block``, ``edge_block`` (peak difference, time constant)
+     - STATUS16
+   * - 17
+     - CI took 50 minutes on 8 cores, 358 CPU minutes, against an aim of 30;
+       ``mc_dir`` alone is 80 runs of 3.5 to 4 minutes.
+     - minor
+     - The channel decks place their edges closer together (``mc_dir`` 5.6 to
+       4.0 ms, ``func_typ`` 5.0 to 2.4 ms, ``dir_fast`` 5.0 to 2.0 ms, ``c20``
+       12.5 to 6.4 ms, ``mark`` 3.0 to 2.0 ms). The samples stay at 40.
+     - the time of ``.ci/run``
+     - STATUS17
+   * - 18
+     - Bias lines run above their design currents at typical in ``bias_block``
+       (VBN 13.7 nA for 10, VBP_M 30.4 nA for 20).
+     - minor
+     - None. The unit loads sit at a V_DS of 0.6 V, the diodes at their own
+       V_GS (0.05 to 0.25 V), and long sg13_lv nMOS gain current with V_DS.
+       VBP_M copies two VBN units, so it doubles the excess. The pMOS line (VBP)
+       is within 1 %. Every budget that a line sets (theta, W_on', W_off', I_R)
+       is measured on its real block, at its real V_DS.
+     - ``bias_block`` at every corner
+     - explained; figures at slow and fast in the block bench notes
+   * - 19
+     - Inhibit, first plan: with X still coupled to E, a right edge whose AB
+       stage falls 38 us after BC gives no charge in either cell, so the sample
+       still fails, only no longer in the wrong direction.
+     - fatal
+     - X is a capacitor to VSSA, filled through a pMOS by its own ON-set pulse,
+       cleared only by the other location's pulse and by its sink.
+     - ``det_block`` late-fall cases; ``offset_dir``
+     - covered on the extracted core: preferred charge 2.7 pC and null 1 fC in
+       the late-fall cases at typical
+   * - 20
+     - Inhibit, first plan: a pulse coupled from E through a capacitor needs E
+       to rise within about 2 us, or K peaks too low to clear or fill a memory
+       (slow, 5 us rise: no clear).
+     - serious
+     - The pulse is a NAND of E and a slowly falling copy of not E, so its
+       height does not depend on E's slope. E rises in 63 ns in ``det_block``.
+     - ``det_block`` (K width, E rise)
+     - covered on the schematic and the extracted core
+   * - 21
+     - Inhibit, first plan: the clear stack leaks 130 to 160 pA at fast, 85 C,
+       not 60 pA, so W_on' shortens by about 8 % there.
+     - minor
+     - Three devices in series (about 100 pA).
+     - ``det_block`` (W_on' at fast)
+     - STATUS21
+   * - 22
+     - Inhibit, first plan: a pulse coupled from E swings below VSSA when E
+       falls, so the pulse's bias sinks conduct backwards.
+     - minor
+     - The NAND pulse (case 20) leaves no node below VSSA. The OFF detector's Y
+       still swings below VSSA when EB falls, which dips VBN_OFF by 150 to
+       190 mV for a few us, as before the change.
+     - ``det_block`` (``vbn_off_dip_mv``)
+     - covered: the dip is printed; no row depends on it
+   * - 23
+     - Inhibit, both plans: the least spacing of a two-edge mark is not set by
+       W_off' alone. Edges between T and 2T plus the receptor's tail apart give
+       null charge near the preferred (500 us transit: 0.6 to 1.1 ms apart),
+       because the second edge fills X_AB while the first edge's E_BC is high.
+     - serious (no row of the specification)
+     - None in a three-receptor cell. The least spacing is stated with the
+       receptor's tail included.
+     - ``mark`` (2T + 100 us at 20 us, 1 nA)
+     - STATUS23
+   * - 24
+     - Inhibit, second plan: a re-rise (chatter) of E_AB just after it falls
+       fires a second pulse, clears X_BC and refills X_AB, so a right edge gives
+       a full left pulse.
+     - serious if chatter occurs
+     - None yet. The edge stage has 15 % hysteresis, and ngspice's transient
+       has no device noise, so the case cannot be shown on transistors here.
+     - none
+     - open: not shown on transistors; listed as a risk in the datasheet notes
+   * - 25
+     - Inhibit, second plan: the pulse gate leaks about 1.2 nA a channel at
+       fast, 85 C, and each pulse draws 4.5 pC (typical) to 17 pC (fast) of
+       crowbar charge in a minimum inverter on K's slow tail.
+     - minor
+     - The NAND pulse switches K from a full-swing gate, so only the NAND sees
+       D's slow fall. The power-down row includes the leakage.
+     - ``pd_current`` at fast; ``active_current``
+     - STATUS25
+   * - 26
+     - Found while building the pulse: at fast, a minimum pMOS refilled D before
+       a falling E crossed the NAND's trip, so a falling E fired a pulse, which
+       filled X_AB and cleared X_BC (preferred 0.04 pC, null 1.0 pC).
+     - fatal
+     - D is refilled through a VBP_M unit, over 2 to 3 us.
+     - ``det_block`` late-fall cases at fast
+     - covered on the schematic and the extracted core at fast

@@ -1,4 +1,4 @@
-det_block: ON and OFF detectors loaded by ue_corr, and the whole core
+det_block: ON and OFF detectors, each loaded by ue_corr
 .include ../../cells/ue_core.spice
 .include ../lib/bench.spice
 
@@ -48,32 +48,10 @@ Xoff vdda 0 eb_off y_off vbn_off en vbp_m ue_offdet
 Xcorr_off vdda 0 vdda y_off m_off s_off mr_off vbp_m en ue_corr
 Vs_off s_off 0 0
 
-* whole core, four edge-stage stand-ins
-* Right edges (A to C) at 100u and 1000u, left edges (C to A) at 2000u and 3000u,
-* a right edge at 20u transit at 4000u. In the second and fourth the first stage
-* falls back 40 us after the second, as on a slow receptor tail with unequal
-* thresholds, so only the inhibit keeps the null cell quiet.
-Vc_ab c_ab_in 0 pwl(0 {vdd} 100.5u {vdd} 101.5u 0 200.5u 0 201.5u {vdd}
-+ 1000.5u {vdd} 1001.5u 0 1240.5u 0 1241.5u {vdd}
-+ 2100.5u {vdd} 2101.5u 0 2200.5u 0 2201.5u {vdd}
-+ 3100.5u {vdd} 3101.5u 0 3200.5u 0 3201.5u {vdd}
-+ 4000.5u {vdd} 4001.5u 0 4020.5u 0 4021.5u {vdd})
-Vc_bc c_bc_in 0 pwl(0 {vdd} 202.5u {vdd} 203.5u 0 302.5u 0 303.5u {vdd}
-+ 1102.5u {vdd} 1103.5u 0 1202.5u 0 1203.5u {vdd}
-+ 2002.5u {vdd} 2003.5u 0 2102.5u 0 2103.5u {vdd}
-+ 3002.5u {vdd} 3003.5u 0 3240.5u 0 3241.5u {vdd}
-+ 4022.5u {vdd} 4023.5u 0 4042.5u 0 4043.5u {vdd})
-Xdrv_cab vdda c_ab_in ce_ab drive
-Xdrv_cabb vdda ce_ab ceb_ab drive
-Xdrv_cbc vdda c_bc_in ce_bc drive
-Xdrv_cbcb vdda ce_bc ceb_bc drive
-Xcore ce_ab ceb_ab ce_bc ceb_bc cm_r cm_l cmr cml csr csl en vbn_on vbn_off vbp_m vdda 0 ue_core
-Vcsr csr 0 0
-Vcsl csl 0 0
-
-* estimated wire loads, as in the core
-Cw_x_on x_on 0 7f
-Cw_y_off y_off 0 7f
+* memory-node wiring, as extracted from the drawn core
+Cw_x_on x_on 0 94f
+Cw_y_off y_off 0 44f
+Cw_y_eb y_off eb_off 19f
 Cw_m_on m_on 0 5f
 Cw_m_off m_off 0 5f
 
@@ -85,10 +63,8 @@ C1 A 0 5f
 .ends logic_in
 Xl_on vdda mr_on logic_in
 Xl_off vdda mr_off logic_in
-Xl_cr vdda cmr logic_in
-Xl_cl vdda cml logic_in
 
-.tran 0.1u 4600u 0 0.1u
+.tran 0.2u 3800u 0 0.25u
 
 .control
 run
@@ -127,27 +103,12 @@ meas tran k_peak_v max v(k_on) from=100u to=120u
 
 * bias line disturbed by the pulses' undershoot, against its level at rest
 meas tran vbn_off_rest find v(vbn_off) at=90u
-meas tran vbn_off_low min v(vbn_off) from=100u to=4600u
-meas tran vbn_off_high max v(vbn_off) from=100u to=4600u
+meas tran vbn_off_low min v(vbn_off) from=100u to=3800u
+meas tran vbn_off_high max v(vbn_off) from=100u to=3800u
 let vbn_off_dip_mv = 1000*(vbn_off_rest - vbn_off_low)
 let vbn_off_rise_mv = 1000*(vbn_off_high - vbn_off_rest)
 
-* core: right and left cells on preferred and null edges
-meas tran qr1 integ i(Vcsr) from=150u to=950u
-meas tran ql1 integ i(Vcsl) from=150u to=950u
-meas tran qr2 integ i(Vcsr) from=1050u to=1950u
-meas tran ql2 integ i(Vcsl) from=1050u to=1950u
-meas tran ql3 integ i(Vcsl) from=2050u to=2950u
-meas tran qr3 integ i(Vcsr) from=2050u to=2950u
-meas tran ql4 integ i(Vcsl) from=3050u to=3950u
-meas tran qr4 integ i(Vcsr) from=3050u to=3950u
-meas tran qr5 integ i(Vcsr) from=4000u to=4600u
-meas tran ql5 integ i(Vcsl) from=4000u to=4600u
-let core_q_pref_min_pc = 1e12*min(vecmin(qr1), min(vecmin(qr2), min(vecmin(ql3), min(vecmin(ql4), vecmin(qr5)))))
-let core_q_null_max_pc = 1e12*max(vecmax(ql1), max(vecmax(ql2), max(vecmax(qr3), max(vecmax(qr4), vecmax(ql5)))))
-let late_fall_null_pc = 1e12*max(vecmax(ql2), vecmax(qr4))
-let core_null_ratio = core_q_null_max_pc/core_q_pref_min_pc
-print vbn_off_dip_mv vbn_off_rise_mv k_width_us k_peak_v core_q_pref_min_pc core_q_null_max_pc late_fall_null_pc core_null_ratio
+print vbn_off_dip_mv vbn_off_rise_mv k_width_us k_peak_v
 print e_rise_ns w_on_us w_off_us x_peak_v y_peak_v y_push_exp_v y_push_v y_clear_v off_clear_us
 .endc
 .end

@@ -3,16 +3,17 @@
 * host's IREF sink: a current source behind a cascode
 * When ue_bias opens the branch in power-down, the cascode's source falls until
 * its junction to the substrate carries the current, as in a real sink. The pin
-* carries the host's 10 pF decoupling capacitor: at 10 nA the IREF node is high
-* impedance, and without it the solver stalled there at -40 C whenever a core
-* cell fired.
+* carries the host's 10 pF decoupling capacitor and 10 GOhm of board leakage
+* (0.7 % of IREF). Without them the solver stalled on the IREF node at -40 C
+* whenever a core cell fired.
 .subckt ue_host_iref IREF VSS params: iref=10n
 XMcas IREF CASG CASS VSS sg13_lv_nmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 Vcasg CASG VSS 0.6
 Isink CASS VSS {iref}
 Csink CASS VSS 1p
-* pin, protection and the host's decoupling capacitor
+* pin, protection, decoupling and leakage
 Cpin IREF VSS 10p
+Rleak IREF VSS 10G
 .ends ue_host_iref
 
 * photodiode: 100 fF, dark current, photocurrent from PH to VSS

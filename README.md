@@ -16,6 +16,15 @@ correlation cell pulls its motion node low only while both are active, so only
 the cell for the true direction conducts. A mirrored cell serves the other
 direction.
 
+Each ON-set also clears the other location's memory, as the inhibit of the
+facilitate-trigger-inhibit sensor does (Sarpeshkar et al., "Analog VLSI
+Architectures for Motion Processing: From Fundamental Limits to System
+Applications", Section IV). An edge moving from A to C fills
+X_AB, then clears it as it reaches BC, so by the time it leaves BC (the OFF-set
+that the left cell would take) X_AB is empty. A stage always rises before it
+falls, so this holds whatever the order in which the two stages fall back on a
+slow receptor tail.
+
 ```
  PHA --[ue_pr A]--+-----------------------+
                   |                       |
@@ -23,7 +32,7 @@ direction.
                   |                       |     '-[ue_offdet]- Y_AB
  PHC --[ue_pr C]--+--[ue_edge bc]-- E_BC, EB_BC --[ue_ondet]-- X_BC
                   |   (reset bus EQ)            '-[ue_offdet]- Y_BC
-                  |
+                  |        K_AB clears X_BC, K_BC clears X_AB (ON-set pulses)
    right: Y_AB and X_BC --[ue_corr]-- M_R --> MR   (stack current out of SR)
    left:  Y_BC and X_AB --[ue_corr]-- M_L --> ML   (stack current out of SL)
 
@@ -31,8 +40,8 @@ direction.
                                           MR, ML  --[ue_seq]-- MOT_R, MOT_L
 ```
 
-The detectors and the correlation cells form `ue_core`, the part that will be
-drawn. `ue_channel` is the analog top, and `ue_seq` is the wake-up sequencer in
+The detectors and the correlation cells form `ue_core`, the drawn part
+(`layout/ue_core.tcl`). `ue_channel` is the analog top, and `ue_seq` is the wake-up sequencer in
 SystemVerilog, which runs with the transistors through ngspice's `d_cosim`.
 
 ## Blocks and pins
@@ -45,7 +54,7 @@ RST_PR, EN, EN_DET, PD, MR and ML are active high; M_R and M_L rest high.
 | ue_channel | VDDA VSSA PD IREF PHA PHB PHC RST_PR EN_DET MR ML SR SL | analog top of one channel |
 | ue_pr | VDDA VSSA PH RST EQ VBN | logarithmic receptor: pMOS diode load on PH, reset switch to the bus EQ, reset sink on EQ |
 | ue_edge | VDDA VSSA PD INP INN IND E EB VBN VBP | E high while abs(INP - INN) exceeds theta (about 7.8 mV); IND is a dummy gate that evens the receptors' loads |
-| ue_ondet | VDDA VSSA E X VBN_ON EN VBP_M | ON-set memory: MIM capacitor from E, one biased nMOS sink that clamps while EN is low |
+| ue_ondet | VDDA VSSA E X K CLR VBN_ON VBN_OFF EN VBP_M | ON-set memory: a pulse of about 4 us on K from each rising E fills the 600 fF MIM capacitor X, one biased nMOS sink empties it and clamps it while EN is low, CLR (the other location's K) clears it |
 | ue_offdet | VDDA VSSA EB Y VBN_OFF EN VBP_M | OFF-set pulse: the same on EB |
 | ue_corr | VDDA VSSA X Y M S MR VBP_M EN | ratioed pull-up I_R on M, nMOS stack gated by X and Y returning to S, squaring inverter to MR |
 | ue_core | E_AB EB_AB E_BC EB_BC M_R M_L MR ML SR SL EN VBN_ON VBN_OFF VBP_M VDDA VSSA | two ON and two OFF detectors and the two correlation cells |
@@ -74,6 +83,9 @@ cycles (100 kHz), lets them settle for 50, enables the detectors and raises VALI
 to the bright side, so that each settles upward after a dark power-down, which a
 logarithmic receptor does quickly. MOT_R and MOT_L are MR and ML gated by VALID.
 
+The host sinks IREF (10 nA) and decouples the pin with 10 pF to VSSA; the
+benches model it so, with 10 GOhm of leakage.
+
 A pulse on MR means an edge moving from A to C, a pulse on ML one moving from C
 to A. The charge that the correlation stack sinks during the pulse leaves by SR
 or SL, about I_R (30 nA) times the overlap of the OFF pulse with the ON memory,
@@ -82,10 +94,26 @@ or SL, about I_R (30 nA) times the overlap of the OFF pulse with the ON memory,
 The two edges of a narrow mark must be far enough apart, or the trailing edge
 correlates with the OFF pulse that the leading edge left at the far location,
 and the null cell fires. The least spacing is about 2T + W_off', where T is the
-transit time between neighbouring receptors, plus the receptors' lag. W_off' is
-bounded by 100 us at every corner, and the `mark` bench checks a two-edge mark
-at 2T + 100 us in both directions. That spacing holds at typical and fast but
-not yet at slow, so the least spacing is not established yet.
+transit time between neighbouring receptors, plus the receptors' settling tail
+after the edge. W_off' is 60 to 95 us across the corners (``det_block``), and the
+`mark` bench checks a two-edge mark at 2T + 100 us in both directions at 20 us,
+1 nA. With slow receptors the tail dominates: at 500 us transit, edges 0.6 to
+1.1 ms apart gave null charge near the preferred in the review's timing model.
+
+## Drawn core
+
+`ue_core` is drawn by `layout/ue_core.tcl`, a Magic script that places the kit's
+device generators and wires them (`make layout`). One nMOS row and one pMOS row
+are mirrored about the centre: the two ON sinks sit side by side at the axis
+with the OFF sinks beside them, and the two correlation cells are mirror images.
+The memory capacitors are 60 fF units in two rows, the upper row the lower one
+turned about the centre, so X_AB, X_BC, Y_AB and Y_BC share one centroid, with a
+dummy column at each end. Each location's pulse gate and the other location's
+clear stack sit at its own end, so K_AB and K_BC stay short.
+
+FILL_CORE
+
+![ue_core layout](doc/ue_core_layout.png)
 
 ## Results
 
@@ -121,7 +149,7 @@ rows that are missed or not built are listed, with their reasons, in
 ## Setting up
 
 The machine needs ngspice 45 with its Icarus co-simulation libraries, Icarus
-Verilog, Tcl 8.6 with tcllib, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`,
+Verilog, Tcl 8.6 with tcllib, GNU make, Magic, the IHP SG13G2 kit under `$PDK_ROOT`,
 and `signoff`, the sign-off command, which this project needs and does not
 contain. `.ci/run` installs the Debian packages that are missing and checks for
 the rest.
@@ -136,6 +164,10 @@ Run the tests of the measurements and the sequencer (the last line reads
     make test
 
 `make edge_block CORNER=slow` and the like run one block bench at one corner.
+`make layout` draws the core into `build/layout/` and `make layout_picture`
+renews its picture. Two runs stay outside CI, in `offline/`: `make crossed` runs
+every block bench at the crossed corners, and `make core_block CORNER=slow` the
+drawn core's inhibit cases.
 `signoff run signoff/umbraedge.toml` runs every bench at every corner and judges
 each figure against the specification. Only `SIGNOFF PASS` on its last line is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed, with its
@@ -145,10 +177,12 @@ reason, in `signoff/pending`.
 
 | folder | contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block; `cells/wires/` holds the estimated wire loads, kept apart so that they can be dropped once a block is drawn |
+| `cells/` | one SPICE subcircuit a block; `cells/wires/` holds the estimated wire loads of the blocks not drawn yet |
+| `layout/` | the core's Magic script and the generator of its picture |
 | `rtl/` | `ue_seq` and its wrapper for `d_cosim` |
 | `benches/` | channel benches; `benches/blocks/` the block benches; `benches/lib/` the photodiode model, scenes, host pins, the sequencer's harness and the four-edge run |
 | `meas/` | Tcl post scripts that turn a bench's waveforms into figures |
-| `tests/` | tcltest suites; `tests/cases/` their inputs |
-| `signoff/` | the configuration, the locked limits and the list of open items |
-| `doc/` | design review, block bench figures, design failures |
+| `tests/` | tcltest suites; `tests/cases/` their inputs; `tests/faults/` the planted faults |
+| `signoff/` | the configurations (the channel, and the drawn core alone), the locked limits and the list of open items |
+| `offline/` | the configuration of the runs outside CI |
+| `doc/` | design review, the plan change for the inhibit, block bench figures, design failures, the layout picture |

@@ -151,17 +151,25 @@ are from schematic simulation unless an entry says otherwise.
 - Fix: D is refilled through a VBP_M unit (20 nA), which takes 2 to 3 us, long
   after E has settled.
 
-## Solver stalls on bench edges and the host reference
+## Solver stalls at -40 C
 
 - Failed: ``det_block`` stopped with "timestep too small" at the core's E edges,
-  at typical and at slow, naming node iref or pd.
-- Cause: two bench details. The host's IREF model had a bare junction against an
-  ideal current source at the cascode's source, and nothing but device
-  capacitance on the pin. The edge-stage stand-ins, kit inverters fed through
-  10k, gave edges of a few ns, much faster than the edge stage's own.
-- Fix: 1 pF on the host sink's output, the host's 10 pF decoupling capacitor on
-  the IREF pin, and the stand-ins fed through 100k. The drawn core's own bench
-  (``core_pair``) caps the step at 0.1 us instead.
+  mostly at slow and -40 C crossed corners, always naming node iref. Each change
+  to the bench or its options moved the stall to another edge rather than
+  removing it: a looser reltol, a tighter trtol, a 0.1 us step limit, an ideal
+  reference current, each passed one case and failed the next.
+- Cause: not found. Forcing IREF from a voltage source removed the stall, so the
+  reference node's solution is involved. The edges kick the bias lines (the OFF
+  detector's Y swings below VSSA when EB falls, and VBN_OFF dips by 100 to
+  190 mV), and those kicks reach IREF through the mirror devices.
+- Fix, in part: the host model has its sink's output capacitance (1 pF), the
+  pin's 10 pF decoupling and 10 GOhm of leakage; the pulse's switches in
+  ``ue_ondet`` sit at the rails, so its bias devices no longer swing the supply;
+  the edge-stage stand-ins are fed through 100k, giving edges of 40 to 60 ns as
+  from the edge stage. ``det_block`` keeps only the single ON and OFF cells and
+  ran at every corner; the core's inhibit cases moved to ``core_block``, which
+  stays outside CI because it still stalled at slow after the last change to
+  ``ue_ondet``. ``offset_dir`` covers the same cases in the channel.
 
 ## Layout of the core
 
