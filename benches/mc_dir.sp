@@ -1,7 +1,7 @@
 Umbraedge mc_dir: four 40 % edges, 100 us transit, 100 pA, one mismatch sample
 .param vddd=1.2
 .param t_release=50u transit=100u
-.param te1=0.8m te2=1.6m te3=2.4m te4=3.2m t_stop=4.0m
+.param te1=0.8m te2=1.5m te3=2.2m te4=2.9m t_stop=3.6m
 
 .include ../cells/ue_channel.spice
 .include lib/bench.spice
@@ -12,4 +12,12 @@ Xscene pha phb phc 0 ue_scene4 ibg=100p con=0.4 transit={transit} te1={te1} te2=
 
 .tran 0.5u {t_stop} 0 1u
 .include lib/direction_run.spice
+
+* stack charge of the right cell over the four edges, beside the count
+.csparam t_stop={t_stop}
+.control
+meas tran q_sr integ i(vsr) from=$&te1 to=$&t_stop
+let q_sr_pc = 1e12*q_sr
+echo "q_sr_pc = $&q_sr_pc"
+.endc
 .end

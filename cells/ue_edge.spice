@@ -16,11 +16,7 @@ XMbiascas VCN VCN VCNB VSSA sg13_lv_nmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u 
 XMbiasdiodea VCNB VCNB VCNM1 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ as the copies' diode stacks
 XMbiasdiodeb VCNM1 VCNB VCNM2 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMbiasdiodec VCNM2 VCNB VCNM3 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMbiasdioded VCNM3 VCNB VCNM4 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMbiasdiodee VCNM4 VCNB VCNM5 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMbiasdiodef VCNM5 VCNB VCNM6 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMbiasdiodeg VCNM6 VCNB VCNM7 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMbiasdiodeh VCNM7 VCNB VSSA VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XMbiasdioded VCNM3 VCNB VSSA VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 * tail, 4 x 10 nA
 XMtail1 TAILB VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ VBN unit
@@ -29,65 +25,46 @@ XMtail3 TAILB VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u 
 XMtail4 TAILB VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMtailcas TAIL VCN TAILB VSSA sg13_lv_nmos w=8u l=1u ng=1 as=3.2p ad=3.2p ps=16.8u pd=16.8u  $ keeps the tail current off the PH level
 
-* input pair, two in series each: 20 um2, W/L 0.1 to keep V_DS at ff
-* Each input is most of the receptor's node with the photodiode: 40 um2 made C_PH
-* 390 fF and the dark edge too slow for 100 us at 100 pA. At 20 um2 the pair offset
-* is 1.2 mV, still the largest part of theta's spread, and C_PH about 285 fF.
-XMinp1 D1 INP P1 VSSA sg13_lv_nmos w=1.4u l=7u ng=1 as=0.56p ad=0.56p ps=3.6u pd=3.6u  $ 20 um2 an input: C_PH against offset
-XMinp2 P1 INP TAIL VSSA sg13_lv_nmos w=1.4u l=7u ng=1 as=0.56p ad=0.56p ps=3.6u pd=3.6u
-XMinn1 D2 INN P2 VSSA sg13_lv_nmos w=1.4u l=7u ng=1 as=0.56p ad=0.56p ps=3.6u pd=3.6u  $ matched to XMinp1
-XMinn2 P2 INN TAIL VSSA sg13_lv_nmos w=1.4u l=7u ng=1 as=0.56p ad=0.56p ps=3.6u pd=3.6u
+* input pair, two in series each: 40 um2 for offset, W/L 0.1 to keep V_DS at ff
+XMinp1 D1 INP P1 VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u  $ 40 um2 an input for offset
+XMinp2 P1 INP TAIL VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMinn1 D2 INN P2 VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u  $ matched to XMinp1
+XMinn2 P2 INN TAIL VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
 * dummy gate, no current
 * A pair input draws gate tunnelling current (about 10 pA at ff, 85 C), most of it
 * where the channel is inverted near the tail. Two devices on the tail would draw
 * twice that, so the second one sits on VDDL, where its channel stays depleted.
-XMdummy1 TAIL IND TAIL VSSA sg13_lv_nmos w=1.4u l=7u ng=1 as=0.56p ad=0.56p ps=3.6u pd=3.6u  $ pair device size, S = D on the tail
-XMdummy2 VDDL IND VDDL VSSA sg13_lv_nmos w=1.4u l=7u ng=1 as=0.56p ad=0.56p ps=3.6u pd=3.6u  $ on VDDL: its channel stays depleted
+XMdummy1 TAIL IND TAIL VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u  $ pair device size, S = D on the tail
+XMdummy2 VDDL IND VDDL VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u  $ on VDDL: its channel stays depleted
 
-* loads and their copies, 120 um2 each for the mirror offset
-XMload1 D1 D1 VDDL VDDA sg13_lv_pmos w=10u l=12u ng=1 as=4p ad=4p ps=20.8u pd=20.8u  $ 120 um2: 0.45 mV at the input for the six
-XMcopy1j J2 D1 VDDL VDDA sg13_lv_pmos w=10u l=12u ng=1 as=4p ad=4p ps=20.8u pd=20.8u  $ matched to the load
-XMcopy1n N1 D1 VDDL VDDA sg13_lv_pmos w=10u l=12u ng=1 as=4p ad=4p ps=20.8u pd=20.8u
-XMload2 D2 D2 VDDL VDDA sg13_lv_pmos w=10u l=12u ng=1 as=4p ad=4p ps=20.8u pd=20.8u
-XMcopy2j J1 D2 VDDL VDDA sg13_lv_pmos w=10u l=12u ng=1 as=4p ad=4p ps=20.8u pd=20.8u
-XMcopy2n N2 D2 VDDL VDDA sg13_lv_pmos w=10u l=12u ng=1 as=4p ad=4p ps=20.8u pd=20.8u
+* loads and their copies, 60 um2 each for the mirror offset
+XMload1 D1 D1 VDDL VDDA sg13_lv_pmos w=10u l=6u ng=1 as=4p ad=4p ps=20.8u pd=20.8u  $ 60 um2: mirror offset under 1.5 %
+XMcopy1j J2 D1 VDDL VDDA sg13_lv_pmos w=10u l=6u ng=1 as=4p ad=4p ps=20.8u pd=20.8u  $ matched to the load
+XMcopy1n N1 D1 VDDL VDDA sg13_lv_pmos w=10u l=6u ng=1 as=4p ad=4p ps=20.8u pd=20.8u
+XMload2 D2 D2 VDDL VDDA sg13_lv_pmos w=10u l=6u ng=1 as=4p ad=4p ps=20.8u pd=20.8u
+XMcopy2j J1 D2 VDDL VDDA sg13_lv_pmos w=10u l=6u ng=1 as=4p ad=4p ps=20.8u pd=20.8u
+XMcopy2n N2 D2 VDDL VDDA sg13_lv_pmos w=10u l=6u ng=1 as=4p ad=4p ps=20.8u pd=20.8u
 
-* nMOS copies, 1u x 80u stacks for the mirror offset, cascoded
-XMdiode1a N1 N1 N1M1 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ 1u x 80u stack: IC about 5, mirror offset 0.4 mV at the input
+* nMOS copies, 1u x 40u stacks for the mirror offset, cascoded
+XMdiode1a N1 N1 N1M1 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ 1u x 40u stack: mirror offset
 XMdiode1b N1M1 N1 N1M2 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMdiode1c N1M2 N1 N1M3 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMdiode1d N1M3 N1 N1M4 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMdiode1e N1M4 N1 N1M5 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMdiode1f N1M5 N1 N1M6 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMdiode1g N1M6 N1 N1M7 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMdiode1h N1M7 N1 VSSA VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XMdiode1d N1M3 N1 VSSA VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMsinkcas1 J1 VCN K1 VSSA sg13_lv_nmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u  $ holds V_DS at the diode's
 XMsink1a K1 N1 K1M1 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMsink1b K1M1 N1 K1M2 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMsink1c K1M2 N1 K1M3 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMsink1d K1M3 N1 K1M4 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMsink1e K1M4 N1 K1M5 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMsink1f K1M5 N1 K1M6 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMsink1g K1M6 N1 K1M7 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMsink1h K1M7 N1 VSSA VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XMsink1d K1M3 N1 VSSA VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMdiode2a N2 N2 N2M1 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMdiode2b N2M1 N2 N2M2 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMdiode2c N2M2 N2 N2M3 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMdiode2d N2M3 N2 N2M4 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMdiode2e N2M4 N2 N2M5 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMdiode2f N2M5 N2 N2M6 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMdiode2g N2M6 N2 N2M7 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMdiode2h N2M7 N2 VSSA VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XMdiode2d N2M3 N2 VSSA VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMsinkcas2 J2 VCN K2 VSSA sg13_lv_nmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 XMsink2a K2 N2 K2M1 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMsink2b K2M1 N2 K2M2 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMsink2c K2M2 N2 K2M3 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMsink2d K2M3 N2 K2M4 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMsink2e K2M4 N2 K2M5 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMsink2f K2M5 N2 K2M6 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMsink2g K2M6 N2 K2M7 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMsink2h K2M7 N2 VSSA VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XMsink2d K2M3 N2 VSSA VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 * rectifier: J1 carries (I1 - I2)+, J2 carries (I2 - I1)+, each mirrored 2:5 onto CMP
 XMrect1_1 J1 J1 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ two units: the 2 of the 2:5 ratio
@@ -105,18 +82,8 @@ XMout2_3 CMP J2 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd
 XMout2_4 CMP J2 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMout2_5 CMP J2 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
-* threshold, one VBN unit's current against 2.5 abs(I1 - I2)
-* A single 1u x 4u unit gave 0.47 mV of theta's spread; three parallel rows of three
-* units in series keep the unit's W/L and current at nine times its area.
-XMthreshold1a CMPB VBN CMPB11 VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ VBN units, three of three in series: one unit's current, 36 um2
-XMthreshold1b CMPB11 VBN CMPB12 VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMthreshold1c CMPB12 VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMthreshold2a CMPB VBN CMPB21 VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMthreshold2b CMPB21 VBN CMPB22 VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMthreshold2c CMPB22 VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMthreshold3a CMPB VBN CMPB31 VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMthreshold3b CMPB31 VBN CMPB32 VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMthreshold3c CMPB32 VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+* threshold, one VBN unit against 2.5 abs(I1 - I2)
+XMthreshold CMPB VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ VBN unit, I_th
 XMthresholdcas CMP VCN CMPB VSSA sg13_lv_nmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u  $ high-impedance comparison node
 
 * power-down: CMP low makes E low

@@ -144,7 +144,7 @@ the part that would show it does not exist yet.
        two-edge mark at that spacing, in both directions, is the project's own
        row ``mark_dir``.
      - ``det_block`` (W_off' range); the mark bench
-     - open: W_off' is bounded (60 to 87 us); ``mark`` at 2T + 100 us is met at typical and fast but gives a null pulse at slow, because the receptors' lag adds to 2T + W_off'
+     - covered on the extracted core: ``mark`` at 2T + 100 us gives 4 of 4 at every corner with the inhibit, null ratio at most 0.073; W_off' is 62 to 92 us at the three corners and slow 85, and 47 to 115 us at the crossed corners
    * - 14
      - A dark edge in the wrong direction at -40 C (``mc_dir``, slow, seed 17,
        second edge): E_BC fell 40 us before E_AB on the slow receptor tail, so
@@ -154,25 +154,35 @@ the part that would show it does not exist yet.
      - Inhibit between the ON detectors: each ON-set pulse clears the other
        location's memory, and a memory is no longer cleared by its own stage's
        fall (see cases 19 and 20).
-     - ``offset_dir`` (stages 3 mV apart, -40 C, four edges); ``det_block``
-       (late-fall cases); ``mc_dir``
-     - STATUS14
+     - ``offset_dir`` (stages 3.5 mV apart, -40 C, four edges);
+       ``core_block`` (late-fall cases, outside CI); ``mc_dir``
+     - covered on the extracted core: ``offset_dir`` gives 4 of 4 at slow (null ratio 0.0003); the first landed design gave 3 of 4 with a null ratio of 850 on the same bench; ``mc_dir`` was not run to its end on the present design and stays open
    * - 15
      - An edge gives no pulse at -40 C and 85 C (seed 8): abs(VA - VB) peaked at
        9.1 mV from a resting offset of -1.3 mV, and E_AB never rose. The
        threshold's sigma under mismatch is 1.3 to 1.5 mV at slow, -40 C.
      - serious
-     - FIX15
+     - Tried, then taken out because it slowed CI: less spread for the area
+       that does not load the receptors: pMOS
+       loads and copies at 120 um2, nMOS copy stacks of eight 1u x 10u
+       units, the threshold sink as nine units. The group study at slow,
+       -40 C put the spread at 0.85 mV from the pair, 0.67 from the pMOS
+       loads and copies, 0.67 from the nMOS copies, 0.47 from the threshold
+       sink. The inhibit (case 14) makes a late stage harmless.
      - ``edge_block`` mismatch run at slow, -40 C and 85 C; ``offset_dir``;
        ``mc_dir``
-     - STATUS15
+     - open: the resized stage (commit bbab41d) cleared theta by 3.8 sigma (dark) at -40 C and 3.2 sigma at 85 C, but kept E high at rest in 2 of 40 stages at -40 C, and made CI too slow; it was taken out again, and the row stays in ``signoff/pending``
    * - 16
      - The receptor node sets the margin: C_PH is 300 to 400 fF, so a 100 us,
        100 pA edge gives only about half its swing (9 to 11 mV) at -40 C.
      - serious
-     - FIX16
+     - Tried with case 15, and taken out with it: pair inputs of 20 um2
+       (two 1.4u x 7u in series) instead of 40: C_PH
+       falls from about 390 to 285 fF, and the dark edge's peak difference at
+       slow, -40 C rises from 10.4 to 12.5 mV, at the cost of 1.4 times the
+       pair's offset.
      - ``pr_block``, ``edge_block`` (peak difference, time constant)
-     - STATUS16
+     - open: the 20 um2 pair gave C_PH of 284 fF at slow, -40 C in ``edge_block``, but went out with the resized stage (case 15)
    * - 17
      - CI took 50 minutes on 8 cores, 358 CPU minutes, against an aim of 30;
        ``mc_dir`` alone is 80 runs of 3.5 to 4 minutes.
@@ -181,7 +191,7 @@ the part that would show it does not exist yet.
        4.0 ms, ``func_typ`` 5.0 to 2.4 ms, ``dir_fast`` 5.0 to 2.0 ms, ``c20``
        12.5 to 6.4 ms, ``mark`` 3.0 to 2.0 ms). The samples stay at 40.
      - the time of ``.ci/run``
-     - STATUS17
+     - open: the decks are shorter, but each time point costs about twice as much; see the README's results
    * - 18
      - Bias lines run above their design currents at typical in ``bias_block``
        (VBN 13.7 nA for 10, VBP_M 30.4 nA for 20).
@@ -200,9 +210,9 @@ the part that would show it does not exist yet.
      - fatal
      - X is a capacitor to VSSA, filled through a pMOS by its own ON-set pulse,
        cleared only by the other location's pulse and by its sink.
-     - ``det_block`` late-fall cases; ``offset_dir``
+     - ``core_block`` late-fall cases (outside CI); ``offset_dir``
      - covered on the extracted core: preferred charge 2.7 pC and null 1 fC in
-       the late-fall cases at typical
+       the late-fall cases at typical (``core_block``)
    * - 20
      - Inhibit, first plan: a pulse coupled from E through a capacitor needs E
        to rise within about 2 us, or K peaks too low to clear or fill a memory
@@ -218,7 +228,7 @@ the part that would show it does not exist yet.
      - minor
      - Three devices in series (about 100 pA).
      - ``det_block`` (W_on' at fast)
-     - STATUS21
+     - covered on the schematic: W_on' 359 us at fast in ``det_block``
    * - 22
      - Inhibit, first plan: a pulse coupled from E swings below VSSA when E
        falls, so the pulse's bias sinks conduct backwards.
@@ -237,7 +247,7 @@ the part that would show it does not exist yet.
      - None in a three-receptor cell. The least spacing is stated with the
        receptor's tail included.
      - ``mark`` (2T + 100 us at 20 us, 1 nA)
-     - STATUS23
+     - open: the spacing rule is not yet written into a datasheet; ``mark`` holds at 2T + 100 us at 20 us transit (null ratio at most 0.073)
    * - 24
      - Inhibit, second plan: a re-rise (chatter) of E_AB just after it falls
        fires a second pulse, clears X_BC and refills X_AB, so a right edge gives
@@ -255,12 +265,12 @@ the part that would show it does not exist yet.
      - The NAND pulse switches K from a full-swing gate, so only the NAND sees
        D's slow fall. The power-down row includes the leakage.
      - ``pd_current`` at fast; ``active_current``
-     - STATUS25
+     - covered on the extracted core: ``pd_current`` 36.7 nA at fast, ``active_current`` 0.372 uA at typical
    * - 26
      - Found while building the pulse: at fast, a minimum pMOS refilled D before
        a falling E crossed the NAND's trip, so a falling E fired a pulse, which
        filled X_AB and cleared X_BC (preferred 0.04 pC, null 1.0 pC).
      - fatal
      - D is refilled through a VBP_M unit, over 2 to 3 us.
-     - ``det_block`` late-fall cases at fast
-     - covered on the schematic and the extracted core at fast
+     - ``core_block`` late-fall cases at fast (outside CI)
+     - covered on the extracted core at fast: preferred 2.6 pC, null 0.034 pC

@@ -1,78 +1,175 @@
-# Block bench figures at typical
+# Block bench figures
 
 Each block has a bench in `benches/blocks/` that prints the budget figures of its
-block. `make BENCH CORNER=typical` runs one (for example `make edge_block
-CORNER=typical`). The figures below are what these runs printed at the typical
-corner (tt, 1.2 V, 27 C) on 2026-12-19. They come from the schematic, with
-junction areas and estimated wire loads; no block is drawn yet. The plan's
-budgets that are set at slow or fast are checked by running the same targets with
-`CORNER=slow` or `CORNER=fast`, which these tables do not record.
+block. `make BENCH CORNER=slow` runs one at one corner (for example `make
+edge_block CORNER=slow`), and `signoff sim signoff/umbraedge.toml BENCH --corner
+slow --at temp=85` the slow corner at 85 C. Corners: typical is tt, 1.2 V, 27 C;
+slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 85 C. "slow 85" is ss, 1.08 V,
+85 C, where the mismatch row is also judged.
 
-## Photoreceptor (`pr_block`)
+Every figure here comes from the schematic with junction areas and estimated
+wire loads, except where a table says that the drawn core's extraction was
+simulated. The runs were made on 2026-12-20 while building commit bbab41d; each
+table says which state of the cells it ran on where that differs.
 
-Three receptors on one reset bus, loaded by both edge stages, wake from a dark
-power-down with the light returning at release (A 140 pA, B and C 60 pA).
+## Edge stage and receptors (`edge_block`)
 
-| figure | value | meaning |
+The bench places three receptors and both edge stages as in the channel and
+measures stage ab. Theta is abs(VA - VB) where E rises (and, "off", where it
+falls back) on slow ramps of each sign. The peak is the largest abs(VA - VB) of a
+40 % edge at 100 pA and 100 us transit, each receptor ramping over 20 us; the
+margin is the peak less theta of that sign. C_PH comes from A's dark step at
+60 pA. "Before" is the first landed stage, which is the stage in use; "after"
+is the stage of commit bbab41d (pair inputs of 20 um2, larger mirrors and
+threshold sink), both on this bench. The "after" stage was taken out again
+because its longer mirror stacks made every channel deck about a third slower
+and CI would not have finished in its two hours (`doc/failures.md`); its figures
+stay here as the record of that attempt.
+
+| figure (mV, fF) | slow | slow 85 | typical | fast |
+|---|---|---|---|---|
+| theta, neg / pos, before | 6.56 / 6.48 | 9.77 / 9.66 | 8.26 / 8.16 | 9.15 / 9.01 |
+| theta, neg / pos, after | 6.09 / 5.96 | 9.24 / 9.08 | 7.85 / 7.71 | 9.17 / 9.01 |
+| theta off, neg / pos, after | 4.28 / 4.36 | 6.71 / 6.81 | 5.63 / 5.72 | 6.84 / 6.92 |
+| peak bright / dark, before | 12.16 / 10.40 | 13.58 / 11.88 | 13.04 / 11.26 | 11.46 / 10.36 |
+| peak bright / dark, after | 14.54 / 12.49 | 16.76 / 14.58 | 16.04 / 13.78 | 14.62 / 13.07 |
+| margin bright / dark, after | 8.45 / 6.53 | 7.52 / 5.50 | 8.19 / 6.07 | 5.45 / 4.06 |
+| C_PH, before / after | 389 / 284 | 385 / 285 | 384 / 283 | 410 / 301 |
+
+The "after" stage draws 157 nA at typical (154 before), its load's V_SG at fast, 60 pA
+is 149 mV (4 U_T is 123 mV), the tail's V_DS at slow, 1.4 nA is 318 mV, and the
+pair's V_DS at fast, 60 pA is 172 mV.
+
+### Mismatch of the threshold
+
+40 fixed seeds of `edge_block` at slow, at -40 C and at 85 C
+(`signoff sim signoff/umbraedge.toml edge_block --corner slow --samples 40`, the
+second with `--at temp=85`), on the "after" stage of commit bbab41d:
+
+| figure | -40 C | 85 C |
 |---|---|---|
-| vsg_60p_mv | 253.7 | load V_SG at 60 pA |
-| vsg_1n4_mv | 359.2 | load V_SG at 1.4 nA |
-| settle_b_us | 352 | B within 2 mV of its final level, after RST_PR falls |
-| settle_b_nosink_us | 1636 | the same with the reset sink held off, so that reset only joins the nodes |
-| leak_pa | 0.002 | current leaving PH through the off reset switch |
-| ipd_na | 0.36 | one receptor's supply current in power-down, dark, RST_PR low |
+| sigma of theta, pos / neg (mV) | 1.75 / 1.65 | 1.78 / 1.66 |
+| of which stage offset / common (mV) | 1.64 / 0.44 | 1.66 / 0.45 |
+| margin of the dark peak over theta, in sigma | 3.84 | 3.18 |
+| margin of the bright peak over theta, in sigma | 5.03 | 4.47 |
+| theta over sigma at rest, pos / neg | 3.28 / 3.79 | 4.99 / 5.66 |
+| theta off over sigma, pos / neg | 2.60 / 2.93 | 3.78 / 4.09 |
+| E rose on both edges | 40 of 40 | 40 of 40 |
 
-## Edge stage (`edge_block`)
+In 2 samples of 40 at -40 C (seeds 12 and 35) the stage's offset, about 3.9 mV,
+kept E high after the theta ramp, so at -40 C the rest side now sets the margin.
+For the first landed stage the review's run gave a sigma of 1.3 and 1.5 mV at
+-40 C; on this bench its dark margin was about 3.0 sigma at -40 C and 1.6 sigma
+at 85 C. A study that moved one group's threshold voltage at a time put the
+spread of the first stage at 0.85 mV from the pair, 0.67 from the pMOS loads and
+copies, 0.67 from the nMOS copies, 0.47 from the threshold sink, 0.21 from the
+rectifier mirrors and 0.20 from the tail.
 
-| figure | value | meaning |
-|---|---|---|
-| theta_pos_mv, theta_neg_mv | 7.82, 7.88 | abs(VA - VB) at which E rises, either sign |
-| theta_pos_off_mv, theta_neg_off_mv | 6.73, 6.67 | the same as E falls |
-| e_rise_us, e_fall_us | 0.137, 0.093 | E edges, 10 to 90 %, into the detector load |
-| vds_tail_mv | 587 | tail with its cascode, receptors at 1.4 nA |
-| vds_pair_mv | 242 | pair device, receptors at 60 pA |
-| vsg_pr_mv | 253 | receptor load at 60 pA |
-| ivdda_na | 154 | stage supply current, receptors at 1 nA |
-| ipd_na | 0.055 | stage supply current in power-down |
-| e_pd_mv | 0.00001 | E in power-down |
+The bench carries 2 pF on VBN and VBP. With the lines' 20 fF alone, half of the
+mismatch samples stopped with "timestep too small" at node vbn as E switched;
+the lines carry DC, and theta moved by less than 1 uV.
+
+## Detectors (`det_block`)
+
+A single ON cell and a single OFF cell, each driven through a kit inverter and
+loaded by a real `ue_corr`, with the memory nodes' wiring as extracted from the
+drawn core. W_on' and W_off' run from the input's edge until the loaded cell's
+MR falls. The pulse width is the time the ON-set pulse K stays above VDDA/2.
+The VBN_OFF dip is how far the line falls below its rest when an OFF detector's
+Y is pushed below VSSA.
+
+| figure | slow | slow 85 | typical | fast |
+|---|---|---|---|---|
+| W_on' (us) | 2374 | 1603 | 1606 | 359 |
+| W_off' (us) | 82.7 | 92.3 | 84.1 | 61.7 |
+| ON-set pulse (us) | 5.1 | 4.0 | 3.7 | 2.6 |
+| E rise into the detector (ns) | 40 | 56 | 63 | 104 |
+| VBN_OFF dip (mV) | 230 | 103 | 254 | 218 |
+
+Slow ran on the cells of commit bbab41d; typical and fast on the same cells
+before the pulse's switches moved to the rails; slow 85 on the cells of commit
+736721f with the core section still in the bench.
+
+## Core's inhibit cases (`core_block`, outside CI)
+
+The drawn core's extraction, driven by four edge-stage stand-ins: right and left
+edges at 100 us, the same with the first stage falling back 40 us after the
+second, and a right edge at 20 us. It stalls at slow ("timestep too small",
+`doc/failures.md`), so it runs by `make core_block` and not in CI. The same cases
+run in the channel as `offset_dir`, which is in CI.
+
+| figure | typical | fast | slow |
+|---|---|---|---|
+| least preferred charge (pC) | 2.68 | 2.58 | 2.27 (commit 736721f) |
+| largest null charge (pC) | 0.0014 | 0.034 | 0.0007 (commit 736721f) |
+| null charge of the late-fall cases (pC) | 0.0012 | 0.034 | 0.0007 (commit 736721f) |
+
+Typical and fast ran on the cells of commit bbab41d before the pulse's switches
+moved to the rails.
+
+## Correlation cell (`corr_block`)
+
+| figure | slow | slow 85 | typical | fast |
+|---|---|---|---|---|
+| I_R (nA) | 26.2 | 28.9 | 30.4 | 39.3 |
+| stack leakage, one gate group high (pA) | 0.23 | 1.2 | 3.6 | 96 |
+| stack current over I_R at M = VDDA/2 | 206 | 188 | 361 | 398 |
+| X at which MR switches (V) | 0.54 | 0.45 | 0.41 | 0.29 |
 
 ## Bias generator (`bias_block`)
 
 Each line drives one unit load held at 0.6 V.
 
-| line | current (nA) | target (nA) |
-|---|---|---|
-| VBN | 13.7 | 10 |
-| VBP | 10.1 | 10 |
-| VBN_ON | 0.31 | 0.25 |
-| VBN_OFF | 3.24 | 2.5 |
-| VBP_M | 30.4 | 20 |
+| line (nA) | design | slow | typical | fast |
+|---|---|---|---|---|
+| VBN | 10 | 12.9 | 13.7 | 16.7 |
+| VBP | 10 | 10.0 | 10.1 | 10.1 |
+| VBN_ON | 0.25 | 0.15 | 0.31 | 1.72 |
+| VBN_OFF | 2.5 | 2.34 | 3.24 | 5.36 |
+| VBP_M | 20 | 26.1 | 30.4 | 39.3 |
+| supply in power-down | | 0.02 | 0.07 | 1.37 |
+| supply, active | | 84.6 | 93.9 | 114 |
 
-The supply current is 0.073 nA in power-down and 93.9 nA active, the unit loads
-included. VBN_ON reaches 90 % of its final value 5.5 us after the release.
+The nMOS lines run above their design currents because the unit loads sit at a
+V_DS of 0.6 V while each reference diode sits at its own V_GS (0.05 to 0.25 V),
+and long sg13_lv nMOS gain current with V_DS. VBP_M copies two VBN units and
+doubles the excess; the pMOS line VBP is within 1 %. At fast, VBN_ON is set by
+the unit's own floor at V_GS of a few mV (1.3 nA at V_GS = 0). Every budget that
+a line sets (theta, W_on', W_off', I_R) is measured on its own block, at its own
+V_DS, in the tables above. The typical column is the first landing's run; ue_bias
+has not changed since.
 
-## Detectors (`det_block`)
+## Crossed corners
 
-Driven through a kit inverter, each detector loaded by a real `ue_corr`.
+`make crossed` runs every block bench at ss -40 C 1.32 V, ss 85 C 1.08 V,
+ff 85 C 1.08 V, ff -40 C 1.32 V, ss with the capacitors at bcs and ff with the
+capacitors at wcs (configuration `offline/umbraedge_offline.toml`). It was run
+once on the cells of commit 736721f, before the edge stage changed; a run on the
+cells of commit bbab41d was started and stopped unfinished to free the machine,
+so `pr_block` and `edge_block` have no crossed figures yet.
 
-| figure | value | meaning |
-|---|---|---|
-| w_on_us | 1406 | W_on': ON memory that keeps the stack sinking I_R |
-| w_off_us | 84.3 | W_off': OFF pulse that keeps the stack sinking I_R |
-| x_peak_v, y_peak_v | 1.181, 1.169 | memory node just after its input rises |
-| x_push_v, y_push_v | -0.061, -0.315 | memory node just after its input falls while live |
-| q_pref_pc | 2.72 | stack charge of a right-cell pulse, 100 us transit |
-| null_ratio | 0.0002 | null over preferred charge, the same pulse reversed |
+| figure | ss cold high | ss hot low | ff hot low | ff cold high | ss cap bcs | ff cap wcs |
+|---|---|---|---|---|---|---|
+| VBN_ON (nA) | 0.15 | 0.24 | 1.72 | 0.89 | 0.15 | 1.72 |
+| VBP_M (nA) | 29.8 | 29.0 | 36.2 | 32.6 | 26.3 | 39.7 |
+| I_R (nA) | 29.5 | 28.9 | 36.1 | 32.2 | 26.2 | 39.3 |
+| stack leakage (pA) | 1.0 | 1.2 | 75 | 8.6 | 0.23 | 96 |
+| stack over I_R | 432 | 188 | 255 | 572 | 206 | 398 |
+| W_on' (us) | 2904 | 1603 | 244 | 540 | 1719 | 366 |
+| W_off' (us) | 115 | 92.3 | 46.7 | 52.2 | 69.6 | 71.6 |
+| ON-set pulse (us) | 4.6 | 4.0 | 2.0 | 1.9 | 3.1 | 2.8 |
+| core: least preferred charge (pC) | 3.69 | 2.85 | 1.88 | 1.78 | 1.84 | 3.12 |
+| core: null over preferred | 0.0002 | 0.0004 | 0.018 | 0.0007 | 0.0004 | 0.011 |
 
-## Correlation cell (`corr_block`)
+The core section was still part of `det_block` in these runs. At ss cold high
+and ss cap bcs that run stalled ("timestep too small" at node iref) with the
+project's reltol of 1e-4; the figures in those two columns come from a second
+run with reltol 3e-4 and trtol 1 in the bench.
 
-| figure | value | meaning |
-|---|---|---|
-| m_min_v | 0.00077 | M at its lowest with X and Y high |
-| stack_leak_pa | 3.6 | stack current with one gate group high, the other low |
-| i_stack_half_na | 10950 | stack current at M = VDDA/2, X and Y high |
-| i_r_na | 30.4 | pull-up current I_R |
-| stack_ratio | 360 | stack over I_R |
-| x_th_v | 0.41 | X at which MR switches with Y high |
-| mr_swing_v | 1.20 | MR swing |
-| i_idle_pa | 69 | cell supply current at rest |
+Two budgets are missed at crossed corners. At ff, 85 C, 1.08 V, W_off' is
+46.7 us and W_on' 244 us, against the plan's 60 and 300 us, and at ff, -40 C,
+1.32 V W_off' is 52.2 us: the fast sinks at low supply swing their nodes less.
+At ss, -40 C, 1.32 V W_off' reaches 115 us, above the 100 us that the narrow
+mark's spacing assumes. The core still gave the right direction in every case
+there (null at most 0.018 of preferred). These are listed in `signoff/pending`
+and are not mended yet.

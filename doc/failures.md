@@ -106,8 +106,19 @@ are from schematic simulation unless an entry says otherwise.
   the threshold, so with the stage offsets some edges give no pulse at all. At
   -40 C some dark edges give no pulse, and some give a pulse in the null cell, as
   the order of the ON-set and the OFF-set turns round.
-- Fix: not made yet. The threshold's margin against the stage offset and the
-  receptors' time constant at 100 pA are the first things to revisit.
+- Attempt 1 of the row: the inhibit between the ON detectors, so the null cell
+  no longer depends on the order in which the stages fall back (kept), and an
+  edge stage with pair inputs of 20 um2 (C_PH from about 390 to 285 fF) and
+  larger mirrors and threshold sink (taken out again). ``mc_dir`` was not run
+  to its end on either. With the resized stage, 6 samples at -40 C of a stopped
+  CI run were all right; the stage's own mismatch run at -40 C showed 2 of 40
+  stages keeping E high at rest, because the smaller pair's offset (sigma
+  1.65 mV) nears theta's falling level (4.3 mV). The resized stage made each
+  channel deck about a third slower, and CI would not have finished in two
+  hours, so it went out; the row stays open with the first landing's figure.
+  Next: the same matching with fewer, longer mirror devices, a pair of about
+  28 um2, and a look at why theta's falling level is only 0.72 of its rising one
+  at -40 C.
 
 ## A narrow mark at 2T + 100 us at slow
 
@@ -116,8 +127,12 @@ are from schematic simulation unless an entry says otherwise.
 - Cause: the OFF pulse at the far location starts only when the last receptor
   has caught up, a receptor lag that 2T + W_off' leaves out, and W_off' is
   longest at slow (87 us in ``det_block``).
-- Fix: not made yet. The least spacing has to include the lag, or W_off' has to
-  spread less across the corners.
+- Fix (attempt 1 of the row): with the inhibit between the ON detectors, the
+  leading edge's ON-set memories are cleared as it passes, so the trailing edge
+  finds less to correlate with. ``mark`` now gives 4 of 4 at every corner on the
+  extracted core, with null ratios of 0.068 (slow), 0.073 (typical) and 0.008
+  (fast). The null charge is still close to a tenth of the preferred, so the
+  least spacing keeps little margin at 2T + 100 us.
 
 ## Inhibit with the memory still coupled to E
 
@@ -187,3 +202,20 @@ are from schematic simulation unless an entry says otherwise.
   of the rows, with VSSA shields and a wider pitch. K now carries about 7 fF.
 - Magic waits at its prompt after an error in a script, so ``make layout`` hung.
   Fix: the target closes its input and checks that the GDS was written.
+
+## CI far over its time
+
+- Failed: ``.ci/run`` on a clean clone of commit bbab41d would have taken about
+  140 minutes, over CI's 120-minute limit; it was stopped during the channel's
+  configuration. A channel deck took 9 to 16 minutes and an ``mc_dir`` sample 11,
+  eight at a time on 8 cores.
+- Cause: each time point costs about twice as much as in the first landing (the
+  extracted core's nodes, the edge stage's eight-device mirror stacks), and the
+  activity around each edge (the inhibit pulses, the larger core) takes twice the
+  points. Shortening the decks did not make up for it.
+- Fix, in part: a reltol of 3e-4 halved a deck's time, but 7 of the first 9
+  ``mc_dir`` samples then stopped with "timestep too small", so reltol stays at
+  1e-4. The resized edge stage went out again (each point about a quarter
+  cheaper without it), and ``mc_dir`` places its edges 0.7 ms apart (3.6 ms a
+  run). CI still misses its 30-minute aim by far; its time is estimated at
+  about 100 minutes and was not measured in this session.

@@ -86,13 +86,14 @@ trip. A first version coupled K to E through a capacitor; on a falling E it drov
 K below VSSA, its bias sinks conducted backwards, and the VBN_OFF line dipped by
 180 mV at typical.
 
-## Other changes under way
+## Other changes tried with it
 
-These change sizes, not paths: the edge stage's threshold spread is to be reduced
-with larger current-mirror devices (which do not load the receptors), the receptor
-node's capacitance reduced where the pair's offset allows, and theta set nearer
-the middle between the stages' offsets and the peak abs(V_A - V_B) of a 100 us,
-100 pA edge at both ends of the temperature range.
+An edge stage with less threshold spread for the area that does not load the
+receptors (larger mirrors and threshold sink) and a lighter receptor node (pair
+inputs of 20 um2) was built beside this change. It cleared the peak difference
+by more, but it slowed every channel deck by about a third and left some stages
+stuck high at rest at -40 C, so it was taken out again; the block bench notes
+keep its figures.
 
 ## Cases the change must pass
 
@@ -102,4 +103,4 @@ the middle between the stages' offsets and the peak abs(V_A - V_B) of a 100 us,
 | left edge, E_BC falls 40 us after E_AB | left cell fires, no charge at SR |
 | right edge at 20 us transit, 1 nA | right cell fires, K_AB over before E_BC rises |
 | static scene at wake-up, EN_DET rising | no motion pulse after VALID |
-| narrow two-edge mark | unchanged: its least spacing is set by W_off' |
+| narrow two-edge mark | its least spacing is set by 2T, W_off' and the receptors' tail |
