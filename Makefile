@@ -3,6 +3,7 @@
 RTL_BUILD := build/rtl
 CORNER ?= typical
 CONFIG := signoff/umbraedge.toml
+OFFLINE := offline/umbraedge_offline.toml
 BLOCKS := pr_block edge_block bias_block det_block corr_block
 CHANNEL := func_typ dir_slow dir_fast mc_dir wake pd_current active_current c20 mark offset_dir
 CROSSED := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_cap_bcs,ff_cap_wcs
@@ -22,15 +23,16 @@ $(RTL_BUILD)/ue_seq.vvp: rtl/ue_seq.sv rtl/ue_seq_cosim.sv
 test: rtl
 	tclsh tests/all.tcl
 
-# Block benches and channel benches, one corner at a time: make edge_block CORNER=slow
-$(BLOCKS) $(CHANNEL): rtl layout
+# Channel benches and block benches, one corner at a time: make edge_block CORNER=slow
+$(CHANNEL): rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+$(BLOCKS): rtl layout
+	signoff sim $(OFFLINE) $@ --corner $(CORNER)
 
 blocks: $(BLOCKS)
 
 # Outside CI: every block bench at the crossed corners, and the core's inhibit cases
-OFFLINE := offline/umbraedge_offline.toml
-
 crossed: rtl layout
 	signoff sim $(OFFLINE) $(BLOCKS) --corner $(CROSSED) --out build/signoff/crossed
 

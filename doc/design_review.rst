@@ -16,7 +16,9 @@ worked through with a timing model and single-device decks; case 26 was found
 while building the change.
 
 Status words: *covered* means the named bench runs in ``signoff run`` and its
-figure is met at the corners stated; *open* means the bench runs but the figure
+figure is met at the corners stated (the block benches, ``det_block``,
+``corr_block`` and the others, now run outside CI, and for them *covered*
+means met in the runs that the block bench notes name); *open* means the bench runs but the figure
 is not met yet, and the row stands in ``signoff/pending``; *not built* means
 the part that would show it does not exist yet.
 
@@ -188,7 +190,7 @@ the part that would show it does not exist yet.
        ``mc_dir`` alone is 80 runs of 3.5 to 4 minutes.
      - minor
      - The channel decks place their edges closer together (``mc_dir`` 5.6 to
-       4.0 ms, ``func_typ`` 5.0 to 2.4 ms, ``dir_fast`` 5.0 to 2.0 ms, ``c20``
+       3.2 ms, ``func_typ`` 5.0 to 2.4 ms, ``dir_fast`` 5.0 to 2.0 ms, ``c20``
        12.5 to 6.4 ms, ``mark`` 3.0 to 2.0 ms). The samples stay at 40.
      - the time of ``.ci/run``
      - open: the decks are shorter, but each time point costs about twice as much; see the README's results

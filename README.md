@@ -180,9 +180,10 @@ whole run would have taken about 140 minutes: the edges are closer together
 than before, but each time point costs about twice as much as in the first
 landing (the extracted core, and the resized edge stage's longer mirror
 stacks), and the activity around each edge takes about twice the points. With
-the first landing's edge stage back and `mc_dir` at 3.6 ms a run, the whole of
-`.ci/run` is estimated at about 100 minutes; it was not measured in this
-session. A looser solver tolerance (reltol 3e-4) halved a deck's time but
+the first landing's edge stage back, `mc_dir` at 3.2 ms a run (a sample took
+about 8 minutes, four at a time) and the block benches moved out of CI into
+`offline/`, the whole of `.ci/run` is estimated at about 100 minutes, close to
+CI's limit of 120; it was not measured in this session. A looser solver tolerance (reltol 3e-4) halved a deck's time but
 stopped most `mc_dir` samples with "timestep too small".
 
 ## Setting up
@@ -202,7 +203,8 @@ Run the tests of the measurements and the sequencer (the last line reads
 
     make test
 
-`make edge_block CORNER=slow` and the like run one block bench at one corner.
+`make edge_block CORNER=slow` and the like run one block bench at one corner;
+the block benches are not part of CI.
 `make layout` draws the core into `build/layout/` and `make layout_picture`
 renews its picture. Two runs stay outside CI, in `offline/`: `make crossed` runs
 every block bench at the crossed corners, and `make core_block CORNER=slow` the

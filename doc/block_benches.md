@@ -144,9 +144,9 @@ has not changed since.
 `make crossed` runs every block bench at ss -40 C 1.32 V, ss 85 C 1.08 V,
 ff 85 C 1.08 V, ff -40 C 1.32 V, ss with the capacitors at bcs and ff with the
 capacitors at wcs (configuration `offline/umbraedge_offline.toml`). It was run
-once on the cells of commit 736721f, before the edge stage changed; a run on the
-cells of commit bbab41d was started and stopped unfinished to free the machine,
-so `pr_block` and `edge_block` have no crossed figures yet.
+once on the cells of commit 736721f for the bias generator, detectors and
+correlation cell, and once on the final cells (commit 27d0c0b, the first
+landing's edge stage and receptor) for `pr_block` and `edge_block`.
 
 | figure | ss cold high | ss hot low | ff hot low | ff cold high | ss cap bcs | ff cap wcs |
 |---|---|---|---|---|---|---|
@@ -173,3 +173,20 @@ At ss, -40 C, 1.32 V W_off' reaches 115 us, above the 100 us that the narrow
 mark's spacing assumes. The core still gave the right direction in every case
 there (null at most 0.018 of preferred). These are listed in `signoff/pending`
 and are not mended yet.
+
+| receptor and edge stage | ss cold high | ss hot low | ff hot low | ff cold high | ss cap bcs | ff cap wcs |
+|---|---|---|---|---|---|---|
+| theta neg / pos (mV) | 6.54 / 6.46 | 9.77 / 9.65 | 9.24 / 9.12 | 6.49 / 6.39 | 6.56 / 6.48 | 9.13 / 8.99 |
+| peak bright / dark (mV) | 12.0 / 10.3 | 13.6 / 11.9 | 11.7 / 10.6 | 11.1 / 9.7 | 12.2 / 10.4 | 11.5 / 10.4 |
+| dark margin over theta (mV) | 3.88 | 2.23 | 1.45 | 3.27 | 3.92 | 1.37 |
+| C_PH (fF) | 383 | 384 | 409 | 400 | 389 | 406 |
+| load V_SG at 60 pA (mV) | 360 | 252 | 150 | 256 | 363 | 153 |
+| stage supply (nA) | 151 | 165 | 181 | 153 | 148 | 183 |
+| B settled after reset (us) | stalled | 411 | 324 | 232 | 247 | 299 |
+| receptor in power-down (nA) | 0.04 | 0.58 | 7.1 | 0.13 | 0.20 | 9.1 |
+
+`pr_block` stalled at ss cold high ("timestep too small" at node vbn, whose line
+carries only the bench's 20 fF). The edge stage works at every crossed corner,
+and its nominal dark margin is smallest at ff, 85 C (1.4 mV at 1.08 V and with
+wcs capacitors), as at the fast corner (1.35 mV).
+

@@ -216,6 +216,7 @@ are from schematic simulation unless an entry says otherwise.
 - Fix, in part: a reltol of 3e-4 halved a deck's time, but 7 of the first 9
   ``mc_dir`` samples then stopped with "timestep too small", so reltol stays at
   1e-4. The resized edge stage went out again (each point about a quarter
-  cheaper without it), and ``mc_dir`` places its edges 0.7 ms apart (3.6 ms a
-  run). CI still misses its 30-minute aim by far; its time is estimated at
-  about 100 minutes and was not measured in this session.
+  cheaper without it), ``mc_dir`` places its edges 0.6 ms apart (3.2 ms a
+  run), and the block benches run outside CI. A 2 us step limit in ``mc_dir``
+  did not make it faster. CI still misses its 30-minute aim by far; its time is
+  estimated at about 100 minutes and was not measured in this session.
