@@ -21,11 +21,6 @@ Ven en_drive 0 pwl(0 0 20u 0 20.02u {vdd})
 Ren en_drive en 1k
 
 * edge-stage stand-ins: kit inverters fed through 10k, 1 us edges
-.subckt drive VDDA IN OUT
-Rsrc IN G 10k
-XMp OUT G VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMn OUT G 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-.ends drive
 
 * right edge: E_AB high 200u .. 300u, E_BC from 302u to 402u
 * left edge: E_BC high 1200u .. 1300u, E_AB from 1302u to 1402u
@@ -36,10 +31,10 @@ Vab ab_in 0 pwl(0 {vdd} 200.5u {vdd} 201.5u 0 {200.5u+transit} 0 {201.5u+transit
 + {1202.5u+transit} {vdd} {1203.5u+transit} 0 {1202.5u+2*transit} 0 {1203.5u+2*transit} {vdd})
 Vbc bc_in 0 pwl(0 {vdd} {202.5u+transit} {vdd} {203.5u+transit} 0 {202.5u+2*transit} 0 {203.5u+2*transit} {vdd}
 + 1200.5u {vdd} 1201.5u 0 {1200.5u+transit} 0 {1201.5u+transit} {vdd})
-Xdrv_ab vdda ab_in e_ab drive
-Xdrv_abb vdda e_ab eb_ab drive
-Xdrv_bc vdda bc_in e_bc drive
-Xdrv_bcb vdda e_bc eb_bc drive
+Xdrv_ab vdda ab_in e_ab drive rsrc=10k
+Xdrv_abb vdda e_ab eb_ab drive rsrc=10k
+Xdrv_bc vdda bc_in e_bc drive rsrc=10k
+Xdrv_bcb vdda e_bc eb_bc drive rsrc=10k
 
 Xcore e_ab eb_ab e_bc eb_bc m_r m_l mr ml sr sl en vbn_on vbn_off vbp_m vdda 0 ue_core
 
@@ -48,11 +43,6 @@ Vsr sr 0 0
 Vsl sl 0 0
 
 * MR and ML loads, a logic input each
-.subckt logic_in VDDA A
-XMp Z A VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XMn Z A 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
-C1 A 0 5f
-.ends logic_in
 Xl_r vdda mr logic_in
 Xl_l vdda ml logic_in
 

@@ -26,11 +26,6 @@ Ren en_drive en 1k
 * The output edges then take tens of ns, as from the edge stage. With 10k they
 * were a few ns, and the solver stalled on them at typical and slow.
 * The drivers switch 0.5 to 2 us apart, as two edge stages would.
-.subckt drive VDDA IN OUT
-Rsrc IN G 100k
-XMp OUT G VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMn OUT G 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-.ends drive
 
 * whole core, four edge-stage stand-ins
 * Right edges (A to C) at 100u and 1000u, left edges (C to A) at 2000u and 3000u,
@@ -56,11 +51,6 @@ Vcsr csr 0 0
 Vcsl csl 0 0
 
 * MR and ML loads, a logic input each
-.subckt logic_in VDDA A
-XMp Z A VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XMn Z A 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
-C1 A 0 5f
-.ends logic_in
 Xl_cr vdda cmr logic_in
 Xl_cl vdda cml logic_in
 

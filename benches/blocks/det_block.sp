@@ -26,11 +26,6 @@ Ren en_drive en 1k
 * The output edges then take tens of ns, as from the edge stage. With 10k they
 * were a few ns, and the solver stalled on them at typical and slow.
 * The drivers switch 0.5 to 2 us apart, as two edge stages would.
-.subckt drive VDDA IN OUT
-Rsrc IN G 100k
-XMp OUT G VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMn OUT G 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-.ends drive
 
 * ON cell, Y held high
 * E rises at 100u and falls at 3300u after the memory has run out
@@ -56,11 +51,6 @@ Cw_m_on m_on 0 5f
 Cw_m_off m_off 0 5f
 
 * MR loads, a logic input each
-.subckt logic_in VDDA A
-XMp Z A VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XMn Z A 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
-C1 A 0 5f
-.ends logic_in
 Xl_on vdda mr_on logic_in
 Xl_off vdda mr_off logic_in
 

@@ -47,3 +47,17 @@ XpdA PHA VSS ue_photodiode lo={ia} i0=0 d0={ton} tr={tr} i5={ia}
 XpdB PHB VSS ue_photodiode lo={ib} i0=0 d0={ton} tr={tr} i5={ib}
 XpdC PHC VSS ue_photodiode lo={ic} i0=0 d0={ton} tr={tr} i5={ic}
 .ends ue_scene_static
+
+* edge-stage stand-in for the core's inputs: a kit inverter behind a source resistance
+.subckt drive VDDA IN OUT params: rsrc=100k
+Rsrc IN G {rsrc}
+XMp OUT G VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XMn OUT G 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+.ends drive
+
+* load of a motion output: one logic input
+.subckt logic_in VDDA A
+XMp Z A VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XMn Z A 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+C1 A 0 5f
+.ends logic_in
