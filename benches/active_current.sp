@@ -1,6 +1,6 @@
 Umbraedge active_current: valid, static scene, 1 nA per receptor
 .param vddd=1.2
-.param t_release=50u t_stop=2.5m
+.param t_release=50u clk_cycles=80 t_stop=2.5m
 
 .include ../cells/ue_channel.spice
 .include lib/bench.spice

@@ -1,6 +1,6 @@
 Umbraedge c20: four 20 % edges at 100 us transit on 1 nA, then four on 100 pA
 .param vddd=1.2
-.param t_release=50u transit=100u t_switch=2.6m
+.param t_release=50u clk_cycles=80 transit=100u t_switch=2.6m
 .param te1=0.8m te2=1.2m te3=1.6m te4=2.0m
 .param te5=3.2m te6=4.0m te7=4.8m te8=5.6m t_stop=6.4m
 .csparam te1={te1}

@@ -1,6 +1,6 @@
 Umbraedge dir_fast: four 40 % edges, 20 us transit, 1 nA
 .param vddd=1.2
-.param t_release=50u transit=20u
+.param t_release=50u clk_cycles=80 transit=20u
 .param te1=0.8m te2=1.1m te3=1.4m te4=1.7m t_stop=2.0m
 
 .include ../cells/ue_channel.spice

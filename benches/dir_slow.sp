@@ -1,6 +1,6 @@
 Umbraedge dir_slow: four 40 % edges, 500 us transit, 100 pA
 .param vddd=1.2
-.param t_release=50u transit=500u
+.param t_release=50u clk_cycles=80 transit=500u
 .param te1=1.0m te2=3.0m te3=5.0m te4=7.0m t_stop=9.0m
 
 .include ../cells/ue_channel.spice

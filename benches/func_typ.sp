@@ -1,6 +1,6 @@
 Umbraedge func_typ: four 40 % edges, 100 us transit, 1 nA
 .param vddd=1.2
-.param t_release=50u transit=100u
+.param t_release=50u clk_cycles=80 transit=100u
 .param te1=0.8m te2=1.2m te3=1.6m te4=2.0m t_stop=2.4m
 
 .include ../cells/ue_channel.spice

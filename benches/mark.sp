@@ -1,6 +1,6 @@
 Umbraedge mark: a two-edge mark at the least edge spacing, 2T + 100 us, both ways; 40 %, 20 us transit, 1 nA
 .param vddd=1.2
-.param t_release=50u transit=20u spacing={2*transit+100u}
+.param t_release=50u clk_cycles=80 transit=20u spacing={2*transit+100u}
 .param te1=0.8m te2={te1+spacing} te3=1.4m te4={te3+spacing} t_stop=2.0m
 
 .include ../cells/ue_channel.spice

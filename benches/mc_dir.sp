@@ -1,6 +1,6 @@
 Umbraedge mc_dir: four 40 % edges, 100 us transit, 100 pA, one mismatch sample
 .param vddd=1.2
-.param t_release=50u transit=100u
+.param t_release=50u clk_cycles=80 transit=100u
 .param te1=0.8m te2=1.4m te3=2.0m te4=2.6m t_stop=3.2m
 
 .include ../cells/ue_channel.spice

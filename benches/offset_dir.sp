@@ -1,6 +1,6 @@
 Umbraedge offset_dir: four 40 % edges, 100 us transit, 100 pA, edge stages with fixed offsets
 .param vddd=1.2
-.param t_release=50u transit=100u
+.param t_release=50u clk_cycles=80 transit=100u
 .param te1=0.8m te2=1.6m te3=2.4m te4=3.2m t_stop=4.0m
 
 .include ../cells/ue_channel.spice

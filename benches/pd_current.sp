@@ -1,6 +1,6 @@
 Umbraedge pd_current: power-down, photodiodes dark
 .param vddd=1.2
-.param t_release=1 t_stop=2m
+.param t_release=1 clk_cycles=0 t_stop=2m
 
 .include ../cells/ue_channel.spice
 .include lib/bench.spice

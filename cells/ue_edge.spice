@@ -9,20 +9,22 @@ XMheader VDDL PD VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u p
 * cascode bias
 * Long sg13_lv nMOS gain 10 to 50 % of current from V_DS, so every nMOS mirror output
 * is cascoded to hold its V_DS at that of its diode. VCN is one mirror diode stack
-* plus one cascode V_GS, both at the density of the 20 nA copies.
+* plus one cascode V_GS at 20 nA, above the copies' own density, so every cascode
+* keeps its mirror device in saturation.
 XMbias1 VCN VBP VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ VBP unit
 XMbias2 VCN VBP VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ VBP unit, two for 20 nA
 XMbiascas VCN VCN VCNB VSSA sg13_lv_nmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u  $ as the copies' cascodes, at their density
-XMbiasdiodea VCNB VCNB VCNM1 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ as the copies' diode stacks
+XMbiasdiodea VCNB VCNB VCNM1 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ half the copies' width: VCN sits above their V_GS
 XMbiasdiodeb VCNM1 VCNB VCNM2 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMbiasdiodec VCNM2 VCNB VCNM3 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMbiasdioded VCNM3 VCNB VSSA VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
-* tail, 4 x 10 nA
+* tail, 5 x 10 nA
 XMtail1 TAILB VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ VBN unit
 XMtail2 TAILB VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMtail3 TAILB VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMtail4 TAILB VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XMtail5 TAILB VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMtailcas TAIL VCN TAILB VSSA sg13_lv_nmos w=8u l=1u ng=1 as=3.2p ad=3.2p ps=16.8u pd=16.8u  $ keeps the tail current off the PH level
 
 * input pair, two in series each: 40 um2 for offset, W/L 0.1 to keep V_DS at ff
@@ -38,33 +40,33 @@ XMinn2 P2 INN TAIL VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=
 XMdummy1 TAIL IND TAIL VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u  $ pair device size, S = D on the tail
 XMdummy2 VDDL IND VDDL VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u  $ on VDDL: its channel stays depleted
 
-* loads and their copies, 60 um2 each for the mirror offset
-XMload1 D1 D1 VDDL VDDA sg13_lv_pmos w=10u l=6u ng=1 as=4p ad=4p ps=20.8u pd=20.8u  $ 60 um2: mirror offset under 1.5 %
-XMcopy1j J2 D1 VDDL VDDA sg13_lv_pmos w=10u l=6u ng=1 as=4p ad=4p ps=20.8u pd=20.8u  $ matched to the load
-XMcopy1n N1 D1 VDDL VDDA sg13_lv_pmos w=10u l=6u ng=1 as=4p ad=4p ps=20.8u pd=20.8u
-XMload2 D2 D2 VDDL VDDA sg13_lv_pmos w=10u l=6u ng=1 as=4p ad=4p ps=20.8u pd=20.8u
-XMcopy2j J1 D2 VDDL VDDA sg13_lv_pmos w=10u l=6u ng=1 as=4p ad=4p ps=20.8u pd=20.8u
-XMcopy2n N2 D2 VDDL VDDA sg13_lv_pmos w=10u l=6u ng=1 as=4p ad=4p ps=20.8u pd=20.8u
+* loads and their copies, 120 um2 each for the mirror offset
+XMload1 D1 D1 VDDL VDDA sg13_lv_pmos w=20u l=6u ng=1 as=8p ad=8p ps=40.8u pd=40.8u  $ 120 um2: mirror offset about 1 %
+XMcopy1j J2 D1 VDDL VDDA sg13_lv_pmos w=20u l=6u ng=1 as=8p ad=8p ps=40.8u pd=40.8u  $ matched to the load
+XMcopy1n N1 D1 VDDL VDDA sg13_lv_pmos w=20u l=6u ng=1 as=8p ad=8p ps=40.8u pd=40.8u
+XMload2 D2 D2 VDDL VDDA sg13_lv_pmos w=20u l=6u ng=1 as=8p ad=8p ps=40.8u pd=40.8u
+XMcopy2j J1 D2 VDDL VDDA sg13_lv_pmos w=20u l=6u ng=1 as=8p ad=8p ps=40.8u pd=40.8u
+XMcopy2n N2 D2 VDDL VDDA sg13_lv_pmos w=20u l=6u ng=1 as=8p ad=8p ps=40.8u pd=40.8u
 
-* nMOS copies, 1u x 40u stacks for the mirror offset, cascoded
-XMdiode1a N1 N1 N1M1 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ 1u x 40u stack: mirror offset
-XMdiode1b N1M1 N1 N1M2 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMdiode1c N1M2 N1 N1M3 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMdiode1d N1M3 N1 VSSA VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+* nMOS copies, 2u x 40u stacks for the mirror offset, cascoded
+XMdiode1a N1 N1 N1M1 VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u  $ 2u x 40u stack: mirror offset
+XMdiode1b N1M1 N1 N1M2 VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMdiode1c N1M2 N1 N1M3 VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMdiode1d N1M3 N1 VSSA VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 XMsinkcas1 J1 VCN K1 VSSA sg13_lv_nmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u  $ holds V_DS at the diode's
-XMsink1a K1 N1 K1M1 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMsink1b K1M1 N1 K1M2 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMsink1c K1M2 N1 K1M3 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMsink1d K1M3 N1 VSSA VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMdiode2a N2 N2 N2M1 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMdiode2b N2M1 N2 N2M2 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMdiode2c N2M2 N2 N2M3 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMdiode2d N2M3 N2 VSSA VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XMsink1a K1 N1 K1M1 VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMsink1b K1M1 N1 K1M2 VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMsink1c K1M2 N1 K1M3 VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMsink1d K1M3 N1 VSSA VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMdiode2a N2 N2 N2M1 VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMdiode2b N2M1 N2 N2M2 VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMdiode2c N2M2 N2 N2M3 VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMdiode2d N2M3 N2 VSSA VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 XMsinkcas2 J2 VCN K2 VSSA sg13_lv_nmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-XMsink2a K2 N2 K2M1 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMsink2b K2M1 N2 K2M2 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMsink2c K2M2 N2 K2M3 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMsink2d K2M3 N2 VSSA VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XMsink2a K2 N2 K2M1 VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMsink2b K2M1 N2 K2M2 VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMsink2c K2M2 N2 K2M3 VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMsink2d K2M3 N2 VSSA VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
 * rectifier: J1 carries (I1 - I2)+, J2 carries (I2 - I1)+, each mirrored 2:5 onto CMP
 XMrect1_1 J1 J1 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ two units: the 2 of the 2:5 ratio
@@ -83,6 +85,8 @@ XMout2_4 CMP J2 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd
 XMout2_5 CMP J2 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 * threshold, one VBN unit against 2.5 abs(I1 - I2)
+* Five tail units put theta near 0.8 of the four-unit stage's, which evens the
+* margins to the dark peak at 85 C and to the rest offset at -40 C.
 XMthreshold CMPB VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ VBN unit, I_th
 XMthresholdcas CMP VCN CMPB VSSA sg13_lv_nmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u  $ high-impedance comparison node
 
