@@ -1,6 +1,7 @@
 Umbraedge pd_current: power-down, photodiodes dark
 .param vddd=1.2
-.param t_release=1 clk_cycles=0 t_stop=2m
+* PD is never released, so the sequencer stays in reset and the clock stops early
+.param t_release=1 clk_cycles=10 t_stop=2m
 
 .include ../cells/ue_channel.spice
 .include lib/bench.spice

@@ -1,6 +1,6 @@
 Umbraedge wake: dark power-down, static 40 % edge between A and B at release, 100 pA
 .param vddd=1.2
-.param t_release=50u clk_cycles=0 t_stop=2.5m
+.param t_release=50u clk_cycles=80 t_stop=2.5m
 
 .include ../cells/ue_channel.spice
 .include lib/bench.spice

@@ -9,9 +9,9 @@ Vdda vdda 0 {vdd}
 Xhost iref 0 ue_host_iref iref=10n
 Vpd pd_src 0 pwl(0 {vddd} {t_release} {vddd} {t_release+20n} 0)
 Rpd pd_src pd 1k
-* The deck sets clk_cycles. Most stop the clock once VALID is up, which the
-* sequencer holds: each clock edge costs the whole channel about 20 time points.
-* 0 keeps it running.
+* The deck sets clk_cycles: the clock stops once VALID is up (80 cycles), which
+* the sequencer holds, because each clock edge costs the whole channel about 20
+* time points.
 Vclk clk_src 0 pulse(0 {vddd} 2.5u 20n 20n 4.98u 10u {clk_cycles})
 Rclk clk_src clk 1k
 Cclk clk 0 5f

@@ -53,7 +53,7 @@ RST_PR, EN, EN_DET, PD, MR and ML are active high; M_R and M_L rest high.
 |---|---|---|
 | ue_channel | VDDA VSSA PD IREF PHA PHB PHC RST_PR EN_DET MR ML SR SL | analog top of one channel |
 | ue_pr | VDDA VSSA PH RST EQ VBN | logarithmic receptor: pMOS diode load on PH, reset switch to the bus EQ, reset sink on EQ |
-| ue_edge | VDDA VSSA PD INP INN IND E EB VBN VBP | E high while abs(INP - INN) exceeds theta (about 7.8 mV); IND is a dummy gate that evens the receptors' loads |
+| ue_edge | VDDA VSSA PD INP INN IND E EB VBN VBP | E high while abs(INP - INN) exceeds theta (5.4 mV at slow, 7.9 mV at slow and 85 C, 7.0 mV at fast); IND is a dummy gate that evens the receptors' loads |
 | ue_ondet | VDDA VSSA E X K CLR VBN_ON VBN_OFF EN VBP_M | ON-set memory: a pulse of about 4 us on K from each rising E fills the 600 fF MIM capacitor X, one biased nMOS sink empties it and clamps it while EN is low, CLR (the other location's K) clears it |
 | ue_offdet | VDDA VSSA EB Y VBN_OFF EN VBP_M | OFF-set pulse: the same on EB |
 | ue_corr | VDDA VSSA X Y M S MR VBP_M EN | ratioed pull-up I_R on M, nMOS stack gated by X and Y returning to S, squaring inverter to MR |
@@ -82,6 +82,9 @@ cycles (100 kHz), lets them settle for 50, enables the detectors and raises VALI
 5 cycles later. During reset a sink on the shared reset bus pulls every receptor
 to the bright side, so that each settles upward after a dark power-down, which a
 logarithmic receptor does quickly. MOT_R and MOT_L are MR and ML gated by VALID.
+The host may stop the clock once VALID is high: the sequencer keeps its state,
+and the gating of MOT_R and MOT_L does not use the clock. The channel benches
+stop it after 80 cycles to save simulation time.
 
 The host sinks IREF (10 nA) and decouples the pin with 10 pF to VSSA; the
 benches model it so, with 10 GOhm of leakage.

@@ -19,15 +19,25 @@ measures stage ab. Theta is abs(VA - VB) where E rises (and, "off", where it
 falls back) on slow ramps of each sign. The peak is the largest abs(VA - VB) of a
 40 % edge at 100 pA and 100 us transit, each receptor ramping over 20 us; the
 margin is the peak less theta of that sign. C_PH comes from A's dark step at
-60 pA. "Before" is the first landed stage, which is the stage in use; "after"
-is the stage of commit bbab41d (pair inputs of 20 um2, larger mirrors and
-threshold sink), both on this bench. The "after" stage was taken out again
-because its longer mirror stacks made every channel deck about a third slower
-and CI would not have finished in its two hours (`doc/failures.md`); its figures
-stay here as the record of that attempt.
+60 pA. "Now" is the stage in use: the first landed stage with five tail units
+instead of four (theta about 0.8 of before) and its pMOS loads and copies
+(120 um2) and nMOS copy stacks (2u x 40u) twice as large. "Before" is the first
+landed stage; "after" is the stage of commit bbab41d (pair inputs of 20 um2,
+larger mirrors and threshold sink), all on this bench. The "after" stage was
+taken out again because its longer mirror stacks made every channel deck about
+a third slower and CI would not have finished in its two hours
+(`doc/failures.md`); its figures stay here as the record of that attempt. The
+"now" figures come from `signoff sim offline/umbraedge_offline.toml edge_block`
+runs of commit 07ada34 at slow, slow
+85 and fast; typical was not run.
 
 | figure (mV, fF) | slow | slow 85 | typical | fast |
 |---|---|---|---|---|
+| theta, neg / pos, now | 5.46 / 5.36 | 8.02 / 7.87 | | 7.08 / 6.89 |
+| theta off, neg / pos, now | 4.09 / 4.16 | 5.98 / 6.07 | | 5.13 / 5.22 |
+| peak bright / dark, now | 11.81 / 10.14 | 13.15 / 11.55 | | 10.92 / 9.91 |
+| margin bright / dark, now | 6.35 / 4.78 | 5.13 / 3.68 | | 3.84 / 3.02 |
+| C_PH, now | 401 | 396 | | 425 |
 | theta, neg / pos, before | 6.56 / 6.48 | 9.77 / 9.66 | 8.26 / 8.16 | 9.15 / 9.01 |
 | theta, neg / pos, after | 6.09 / 5.96 | 9.24 / 9.08 | 7.85 / 7.71 | 9.17 / 9.01 |
 | theta off, neg / pos, after | 4.28 / 4.36 | 6.71 / 6.81 | 5.63 / 5.72 | 6.84 / 6.92 |

@@ -186,6 +186,47 @@ are from schematic simulation unless an entry says otherwise.
   stays outside CI because it still stalled at slow after the last change to
   ``ue_ondet``. ``offset_dir`` covers the same cases in the channel.
 
+## A looser truncation tolerance in the channel decks
+
+- Failed: ngspice lowers trtol from 7 to 1 in any deck with XSPICE devices,
+  which in ours are only the sequencer's bridges. Back at 7 (``set xtrtol=7``)
+  ``func_typ`` took half the time points at typical, with its charges within
+  0.03 %, but every ``mc_dir`` sample at slow, -40 C then stopped with
+  "timestep too small" at the first edge, and ``func_typ`` at typical stopped
+  at 2.25 ms. An xtrtol of 2 or 3, ``method=trap``, 1 pF and 0.5 pF on VBN,
+  VBN_OFF and VBP_M, and a 1 fF shunt on every node (``cshunt``) each stalled
+  the same sample too.
+- Cause: with the looser tolerance the step stays at its 1 us limit while the
+  edge stage's comparison node rises slowly into the trip of the starved first
+  inverter. Newton's method diverges on that full step: a copy of the kit's
+  PSP103 source, rebuilt with OpenVAF with only a print added, showed terminal
+  voltages in both edge stages of about 100 V, then 1e37 V, and then NaN. The
+  kit's PSP103 has no per-iteration voltage limiting, and ngspice retries the
+  shorter steps from the diverged solution instead of the last accepted one, so
+  every retry fails until the step reaches its floor ("timestep too small",
+  naming no node or node iref). A step limit of 0.5 or 0.2 us and a tighter
+  chgtol only moved the stall later in the run. This also explains why the
+  stalls of the block benches moved with every setting.
+- Fix: none in the decks. The channel decks keep trtol at 1, where the error
+  control shortens the step before each edge. They stop the clock once VALID is
+  up instead (80 cycles), since the sequencer holds its state, which saves
+  about 20 time points a clock edge.
+
+## Theta doubled by the cascode bias
+
+- Failed: the first cut of the edge stage with five tail units also widened the
+  VCN diode stack along with the nMOS copies (2u x 40u) and drew the threshold
+  sink 2u/8u. ``edge_block`` then gave theta of 12.9 mV at slow and 14.3 mV at
+  slow, 85 C, twice the intended value, and no crossing at all on the positive
+  ramp at slow.
+- Likely cause: the wider stack lowers VCN by about n U_T ln 2, which takes the
+  headroom of every cascoded mirror, the tail's among them, and a 2u/8u device
+  does not carry the 1u/4u unit's current at the same gate voltage. Both were
+  undone together, so which did most was not separated.
+- Fix: the VCN stack stays 1u wide, above the copies' own V_GS, and the
+  threshold sink stays a VBN unit. Theta is then 5.5 mV at slow, 8.0 mV at slow,
+  85 C and 7.1 mV at fast, about 0.8 of the four-unit stage's.
+
 ## Layout of the core
 
 - Capacitor rows on top of each other: the upper row was placed from its outer
