@@ -146,7 +146,7 @@ the part that would show it does not exist yet.
        two-edge mark at that spacing, in both directions, is the project's own
        row ``mark_dir``.
      - ``det_block`` (W_off' range); the mark bench
-     - covered on the extracted core: ``mark`` at 2T + 100 us gives 4 of 4 at every corner with the inhibit, null ratio at most 0.073; W_off' is 62 to 92 us at the three corners and slow 85, and 47 to 115 us at the crossed corners
+     - open: with the inhibit ``mark`` at 2T + 100 us gave 4 of 4 at every corner (null ratio at most 0.073), but with the lower theta of the present edge stage run D gives 2 of 4 at typical and 3 of 4 at slow (null ratios 0.138 and 0.129), so ``mark_dir`` is back in ``signoff/pending``; W_off' is 62 to 92 us at the three corners and slow 85, and 47 to 115 us at the crossed corners
    * - 14
      - A dark edge in the wrong direction at -40 C (``mc_dir``, slow, seed 17,
        second edge): E_BC fell 40 us before E_AB on the slow receptor tail, so
@@ -158,7 +158,7 @@ the part that would show it does not exist yet.
        fall (see cases 19 and 20).
      - ``offset_dir`` (stages 3.5 mV apart, -40 C, four edges);
        ``core_block`` (late-fall cases, outside CI); ``mc_dir``
-     - covered on the extracted core: ``offset_dir`` gives 4 of 4 at slow (null ratio 0.0003); the first landed design gave 3 of 4 with a null ratio of 850 on the same bench; ``mc_dir`` was not run to its end on the present design and stays open
+     - covered on the extracted core: ``offset_dir`` gives 4 of 4 at slow; the first landed design gave 3 of 4 with a null ratio of 850 on the same bench; ``mc_dir`` gives 40 of 40 at -40 C and 40 of 40 at 85 C (run D in the README)
    * - 15
      - An edge gives no pulse at -40 C and 85 C (seed 8): abs(VA - VB) peaked at
        9.1 mV from a resting offset of -1.3 mV, and E_AB never rose. The
@@ -173,7 +173,7 @@ the part that would show it does not exist yet.
        sink. The inhibit (case 14) makes a late stage harmless.
      - ``edge_block`` mismatch run at slow, -40 C and 85 C; ``offset_dir``;
        ``mc_dir``
-     - open: the resized stage (commit bbab41d) cleared theta by 3.8 sigma (dark) at -40 C and 3.2 sigma at 85 C, but kept E high at rest in 2 of 40 stages at -40 C, and made CI too slow; it was taken out again, and the row stays in ``signoff/pending``
+     - closed: the resized stage of commit bbab41d kept E high at rest in 2 of 40 stages at -40 C and made CI too slow, so it went out again. The stage in use has five tail units (theta about 0.8 of before) and twice the area in the loads, copies and copy stacks, with no device added; its dark margin in ``edge_block`` is 4.8 mV at slow and 3.7 mV at slow 85, and ``mc_dir`` gives 40 of 40 at -40 C and 40 of 40 at 85 C (run D)
    * - 16
      - The receptor node sets the margin: C_PH is 300 to 400 fF, so a 100 us,
        100 pA edge gives only about half its swing (9 to 11 mV) at -40 C.
@@ -184,7 +184,7 @@ the part that would show it does not exist yet.
        slow, -40 C rises from 10.4 to 12.5 mV, at the cost of 1.4 times the
        pair's offset.
      - ``pr_block``, ``edge_block`` (peak difference, time constant)
-     - open: the 20 um2 pair gave C_PH of 284 fF at slow, -40 C in ``edge_block``, but went out with the resized stage (case 15)
+     - not taken: the 20 um2 pair gave C_PH of 284 fF at slow, -40 C in ``edge_block``, but went out with the resized stage (case 15); the margin now comes from a lower theta and less spread instead, with C_PH at about 400 fF
    * - 17
      - CI took 50 minutes on 8 cores, 358 CPU minutes, against an aim of 30;
        ``mc_dir`` alone is 80 runs of 3.5 to 4 minutes.
@@ -193,7 +193,7 @@ the part that would show it does not exist yet.
        3.2 ms, ``func_typ`` 5.0 to 2.4 ms, ``dir_fast`` 5.0 to 2.0 ms, ``c20``
        12.5 to 6.4 ms, ``mark`` 3.0 to 2.0 ms). The samples stay at 40.
      - the time of ``.ci/run``
-     - open: the decks are shorter, but each time point costs about twice as much; see the README's results
+     - open: ``.ci/run`` takes 103 minutes (run D), against the aim of 30. An ``mc_dir`` run has about 31,500 time points, a third of them in the counted wake-up and about 5,000 around each edge; a looser truncation tolerance stalls the solver (``doc/failures.md``)
    * - 18
      - Bias lines run above their design currents at typical in ``bias_block``
        (VBN 13.7 nA for 10, VBP_M 30.4 nA for 20).

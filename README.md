@@ -124,47 +124,36 @@ three corners. A planted missing via on one capacitor unit is caught by LVS.
 
 ## Results
 
-The figures below come from three sets of runs on 2026-12-20, all with the core
-simulated from its extraction (ue_core drawn; receptors, edge stages and bias
-generator from the schematic with junction areas and estimated wire loads).
-Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff,
-1.32 V, 85 C.
+The figures below come from one run, D: `.ci/run` on a clean clone of commit
+33b8fbe on 2026-12-20, with an empty HOME and CI=true, which took 103 minutes
+(6169 s) on 8 cores. Its `signoff run signoff/ue_core.toml` ended SIGNOFF PASS.
+`signoff run signoff/umbraedge.toml` ended SIGNOFF FAIL, because `mark_dir`
+failed and was not in `signoff/pending`; the row went back on that list
+afterwards, and nothing else failed outside it. The core was simulated from its
+extraction (ue_core drawn); the receptors, edge stages and bias generator from
+the schematic with junction areas and estimated wire loads. Corners: typical is
+tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 85 C.
 
-- A: `.ci/run` on a clean clone of commit bbab41d. Its `signoff run
-  signoff/ue_core.toml` ended SIGNOFF PASS. It was stopped during `signoff run
-  signoff/umbraedge.toml`, after the rows marked A, because that run would have
-  taken over two hours (see below). Commit bbab41d had a resized edge stage,
-  which was taken out again afterwards; only the core's rows (marked A) are
-  quoted from it.
-- B: `signoff sim` of the rows marked B on the final cells, with the first
-  landing's edge stage, as CI now runs them.
-- C: the first landing's `signoff run` at commit c66d558, on the schematic of
-  an older design; no run of these rows on the present design was finished in
-  this session, and CI's run will be the first.
-
-| row | limit | typical | slow | fast | run | status |
-|---|---|---|---|---|---|---|
-| func_typ: edges right of 4 (100 us, 1 nA) | at least 4 | 4 | | | B | met |
-| func_typ: null over preferred charge | at most 0.10 | 0.0004 | | | B | met |
-| dir_slow: edges right of 4 (500 us, 100 pA) | at least 4 | 4 | 4 | 4 | B | met |
-| dir_slow: null over preferred charge | at most 0.10 | 0.0003 | 0.0002 | 0.030 | B | met |
-| dir_fast: edges right of 4 (20 us, 1 nA) | at least 4 | 4 | 4 | 4 | B | met |
-| dir_fast: null over preferred charge | at most 0.10 | 0.0005 | 0.0004 | 0.0057 | B | met |
-| mc_dir: share of 40 samples right on all 4 edges (100 us, 100 pA) | at least 0.95 | | 0.825 at -40 C, 0.85 at 85 C | | C | missed |
-| wake: power-down release to VALID (us) | at most 1000 | 722.5 | 722.5 | 722.5 | B | met |
-| wake: motion pulses after VALID | at most 0 | 0 | 0 | 0 | B | met |
-| pd_current: supply current in power-down (nA) | at most 100 | 1.4 | 0.15 | 36.7 | C, fast B | met |
-| active_current: supply current, valid, 1 nA (uA) | at most 1.5 | 0.372 | | | B | met |
-| mark: edges right of 4, two-edge mark at 2T + 100 us (20 us, 1 nA) | at least 4 | 4 | 4 | 4 | B | met |
-| offset_dir: edges right of 4, stages 3.5 mV apart (100 us, 100 pA) | at least 4 | | 4 | | B | met |
-| c20 (stretch): edges right of 4 at 20 %, 1 nA | at least 4 | 4 | | | B | met |
-| c20 (stretch): edges right of 4 at 20 %, 100 pA | at least 4 | 0 | | | B | missed, as the review expected |
-| core_pair (drawn core alone): least preferred charge (pC) | at least 1 | 2.68 | 2.27 | 2.59 | A | met |
-| core_pair: null over preferred charge | at most 0.1 | 0.0005 | 0.0004 | 0.016 | A | met |
-| model_agree, model_sweep, sequencer testbench and flow | | | | | | not built |
-
-For `mc_dir` only a check of two samples at each temperature ran on the final
-cells (B): all four gave the right direction on all four edges.
+| row | limit | typical | slow | fast | status |
+|---|---|---|---|---|---|
+| func_typ: edges right of 4 (100 us, 1 nA) | at least 4 | 4 | | | met |
+| func_typ: null over preferred charge | at most 0.10 | 0.0004 | | | met |
+| dir_slow: edges right of 4 (500 us, 100 pA) | at least 4 | 4 | 4 | 4 | met |
+| dir_slow: null over preferred charge | at most 0.10 | 0.0003 | 0.0002 | 0.030 | met |
+| dir_fast: edges right of 4 (20 us, 1 nA) | at least 4 | 4 | 4 | 4 | met |
+| dir_fast: null over preferred charge | at most 0.10 | 0.0005 | 0.0004 | 0.0057 | met |
+| mc_dir: share of 40 samples right on all 4 edges (100 us, 100 pA) | at least 0.95 | | 1.0 (40 of 40) at -40 C and 1.0 (40 of 40) at 85 C | | met |
+| wake: power-down release to VALID (us) | at most 1000 | 672.5 | 722.5 | 672.5 | met |
+| wake: motion pulses after VALID | at most 0 | 0 | 0 | 0 | met |
+| pd_current: supply current in power-down (nA) | at most 100 | 1.9 | 0.16 | 43.2 | met |
+| active_current: supply current, valid, 1 nA (uA) | at most 1.5 | 0.439 | | | met |
+| mark: edges right of 4, two-edge mark at 2T + 100 us (20 us, 1 nA) | at least 4 | 2 (null 0.138) | 3 (null 0.129) | 4 (null 0.0086) | missed at typical and slow |
+| offset_dir: edges right of 4, stages 3.5 mV apart (100 us, 100 pA) | at least 4 | | 4 | | met |
+| c20 (stretch): edges right of 4 at 20 %, 1 nA | at least 4 | 4 | | | met |
+| c20 (stretch): edges right of 4 at 20 %, 100 pA | at least 4 | 0 | | | missed, as the review expected |
+| core_pair (drawn core alone): least preferred charge (pC) | at least 1 | 2.68 | 2.27 | 2.59 | met |
+| core_pair: null over preferred charge | at most 0.1 | 0.0005 | 0.0004 | 0.016 | met |
+| model_agree, model_sweep, sequencer testbench and flow | | | | | not built |
 
 The mark, offset_dir and core_pair rows are the project's own; every other row
 is the specification's. The rows that are missed or not built are listed, with
@@ -175,19 +164,18 @@ the edge stage's mismatch run and the crossed corners are in
 The drawn core measures 10,020 um2 (`ue_core.area_um2`) and carries 583 fF of
 extracted wiring capacitance (`ue_core.wiring_fF`), about 94 fF of it on each of
 X_AB and X_BC and 63 fF on each of Y_AB and Y_BC. DRC (the kit's KLayout deck)
-is clean and LVS matches (run A).
+is clean and LVS matches (run D).
 
-CI misses its 30-minute aim by far. In run A a channel deck took 9 to 16
-minutes and an `mc_dir` sample 11, on 8 cores running 8 decks at once, so the
-whole run would have taken about 140 minutes: the edges are closer together
-than before, but each time point costs about twice as much as in the first
-landing (the extracted core, and the resized edge stage's longer mirror
-stacks), and the activity around each edge takes about twice the points. With
-the first landing's edge stage back, `mc_dir` at 3.2 ms a run (a sample took
-about 8 minutes, four at a time) and the block benches moved out of CI into
-`offline/`, the whole of `.ci/run` is estimated at about 100 minutes, close to
-CI's limit of 120; it was not measured in this session. A looser solver tolerance (reltol 3e-4) halved a deck's time but
-stopped most `mc_dir` samples with "timestep too small".
+CI misses its 30-minute aim by far: run D took 103 minutes, and CI's limit
+is 120. Four fifths of it is `mc_dir`, 80 runs of the whole channel of about 8
+minutes each, eight at a time. A run has about 31,500 time points: a third in
+the counted wake-up before the first edge (power-down release, reset pulse and
+clock), and about 5,000 around each of the four edges, where the logic
+transitions of the edge stages and detectors need steps of 0.02 to 0.5 ns. Each
+point evaluates about 300 PSP transistors. A looser truncation tolerance would
+halve the points, but the solver then diverges at the edge stages' switching
+and stalls (`doc/failures.md`), so the decks keep ngspice's setting for mixed
+decks. The benches stop the clock once VALID is up.
 
 ## Setting up
 

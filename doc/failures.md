@@ -119,6 +119,17 @@ are from schematic simulation unless an entry says otherwise.
   Next: the same matching with fewer, longer mirror devices, a pair of about
   28 um2, and a look at why theta's falling level is only 0.72 of its rising one
   at -40 C.
+- Attempt 2 of the row (kept): five tail units instead of four, so theta falls
+  to about 0.8 of its old value (5.4 mV at slow, 7.9 mV at slow, 85 C). That
+  trades the margin to the rest offset at -40 C, which was wide, for the margin
+  to the dark peak at 85 C, which was the narrowest (3.7 mV now in
+  ``edge_block``). The pMOS loads and copies (120 um2) and the nMOS copy stacks
+  (2u x 40u) have twice the area, the groups that set about 0.67 mV each of the
+  spread without loading the receptors. No device was added to their stacks, so
+  a deck costs what it did. Run D (``.ci/run`` of commit 33b8fbe) gave 40 of 40
+  at -40 C and 40 of 40 at 85 C, so the row is met and left
+  ``signoff/pending``. The lower theta cost the narrow mark its margin (next
+  entry).
 
 ## A narrow mark at 2T + 100 us at slow
 
@@ -133,6 +144,14 @@ are from schematic simulation unless an entry says otherwise.
   extracted core, with null ratios of 0.068 (slow), 0.073 (typical) and 0.008
   (fast). The null charge is still close to a tenth of the preferred, so the
   least spacing keeps little margin at 2T + 100 us.
+- Regressed: with the lower theta of ``mc_dir``'s attempt 2 (five tail units),
+  run D gave 2 of 4 at typical (null ratio 0.138) and 3 of 4 at slow (0.129),
+  both on the trailing dark edge, and 4 of 4 at fast. A lower theta keeps each
+  stage high further down the leading edge's receptor tail, so its OFF-set
+  comes later and overlaps the trailing edge's ON memory for longer. Not mended
+  in this round; the row is back in ``signoff/pending``. Next: a shorter OFF
+  pulse at typical and slow, or a stage whose falling threshold sits closer to
+  its rising one (0.75 of it now).
 
 ## Inhibit with the memory still coupled to E
 
@@ -259,5 +278,11 @@ are from schematic simulation unless an entry says otherwise.
   1e-4. The resized edge stage went out again (each point about a quarter
   cheaper without it), ``mc_dir`` places its edges 0.6 ms apart (3.2 ms a
   run), and the block benches run outside CI. A 2 us step limit in ``mc_dir``
-  did not make it faster. CI still misses its 30-minute aim by far; its time is
-  estimated at about 100 minutes and was not measured in this session.
+  did not make it faster. The landed commit d504ceb then passed CI in 114
+  minutes.
+- Since then: a looser truncation tolerance would halve the time points but
+  stalls (see above). The channel benches stop the clock once VALID is up, and
+  the two configurations run side by side. Run D (``.ci/run`` of commit 33b8fbe
+  on a clean clone) took 103 minutes: 80 ``mc_dir`` runs of about 8 minutes,
+  eight at a time, are four fifths of it. The 30-minute aim is still missed by
+  far, and the margin to CI's 120-minute limit is small.
