@@ -12,14 +12,17 @@ wave::main wake.tcl {
     set pd [wave::column $data v(pd)]
     set valid [wave::column $data v(valid)]
 
-    set release [lindex [wave::crossings $t $pd $middle fall] 0]
-    if {$release eq ""} {
+    # The release is PD's last fall before VALID rises: at slow, PD dips for a
+    # few ns at the start of the run.
+    set falls [wave::crossings $t $pd $middle fall]
+    if {![llength $falls]} {
         error "PD never falls"
     }
-    set ready [lindex [wave::crossings $t $valid $middle rise $release] 0]
+    set ready [lindex [wave::crossings $t $valid $middle rise [lindex $falls 0]] 0]
     if {$ready eq ""} {
         error "VALID never rises after PD falls"
     }
+    set release [lindex [wave::crossings $t $pd $middle fall -Inf $ready] end]
 
     # The gated output rises with VALID when a motion node is already high, so
     # a node high at that moment counts as one pulse.

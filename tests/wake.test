@@ -55,6 +55,10 @@ test wake-1.4 {the supply may come from the corner} -body {
     unset env(SIGNOFF_VDDD)
 } -result {t_valid_us 665.0000 motion_pulses 2}
 
+test wake-1.5 {a dip of PD in the first ns is not the release} -body {
+    wake wake_pd_start.dat
+} -result {t_valid_us 665.0000 motion_pulses 0}
+
 test wake-2.1 {VALID never rising fails} -body {
     wake wake_never.dat
 } -result {failed: wake.tcl: VALID never rises after PD falls}

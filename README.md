@@ -143,7 +143,7 @@ tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 85 C.
 | dir_fast: edges right of 4 (20 us, 1 nA) | at least 4 | 4 | 4 | 4 | met |
 | dir_fast: null over preferred charge | at most 0.10 | 0.0005 | 0.0004 | 0.0057 | met |
 | mc_dir: share of 40 samples right on all 4 edges (100 us, 100 pA) | at least 0.95 | | 1.0 (40 of 40) at -40 C and 1.0 (40 of 40) at 85 C | | met |
-| wake: power-down release to VALID (us) | at most 1000 | 672.5 | 722.5 | 672.5 | met |
+| wake: power-down release to VALID (us) | at most 1000 | 672.5 | 672.5 | 672.5 | met |
 | wake: motion pulses after VALID | at most 0 | 0 | 0 | 0 | met |
 | pd_current: supply current in power-down (nA) | at most 100 | 1.9 | 0.16 | 43.2 | met |
 | active_current: supply current, valid, 1 nA (uA) | at most 1.5 | 0.439 | | | met |
@@ -154,6 +154,10 @@ tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 85 C.
 | core_pair (drawn core alone): least preferred charge (pC) | at least 1 | 2.68 | 2.27 | 2.59 | met |
 | core_pair: null over preferred charge | at most 0.1 | 0.0005 | 0.0004 | 0.016 | met |
 | model_agree, model_sweep, sequencer testbench and flow | | | | | not built |
+
+At slow, run D's wake script took a dip of PD in the first 10 ns of the run as
+the release and printed 722.5 us; the corrected script (`meas/wake.tcl`, which
+now takes PD's last fall before VALID) gives 672.5 us on the same waveform.
 
 The mark, offset_dir and core_pair rows are the project's own; every other row
 is the specification's. The rows that are missed or not built are listed, with

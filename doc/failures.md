@@ -246,6 +246,16 @@ are from schematic simulation unless an entry says otherwise.
   threshold sink stays a VBN unit. Theta is then 5.5 mV at slow, 8.0 mV at slow,
   85 C and 7.1 mV at fast, about 0.8 of the four-unit stage's.
 
+## Wake-up time counted from a dip of PD
+
+- Failed: in run D, ``wake`` at slow gave 722.5 us against 672.5 us at typical
+  and fast, five clock cycles more for a counted sequence.
+- Cause: at slow, PD dips below its threshold for about 5 ns at the start of
+  the run, and ``meas/wake.tcl`` took PD's first fall as the release.
+- Fix: the release is PD's last fall before VALID rises; a test case with such
+  a dip (``wake_pd_start.dat``) is added. On run D's waveform the script now
+  gives 672.5 us at slow.
+
 ## Layout of the core
 
 - Capacitor rows on top of each other: the upper row was placed from its outer
