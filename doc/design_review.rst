@@ -164,13 +164,15 @@ the part that would show it does not exist yet.
        9.1 mV from a resting offset of -1.3 mV, and E_AB never rose. The
        threshold's sigma under mismatch is 1.3 to 1.5 mV at slow, -40 C.
      - serious
-     - Tried, then taken out because it slowed CI: less spread for the area
-       that does not load the receptors: pMOS
-       loads and copies at 120 um2, nMOS copy stacks of eight 1u x 10u
-       units, the threshold sink as nine units. The group study at slow,
-       -40 C put the spread at 0.85 mV from the pair, 0.67 from the pMOS
+     - Five tail units, so theta is about 0.8 of before, and less spread for
+       the area that does not load the receptors: pMOS loads and copies at
+       120 um2 and nMOS copy stacks of four 2u x 10u devices, with no device
+       added. An earlier try (eight-device stacks, a nine-unit threshold sink
+       and a 20 um2 pair) slowed CI and was taken out. The group study at
+       slow, -40 C put the spread at 0.85 mV from the pair, 0.67 from the pMOS
        loads and copies, 0.67 from the nMOS copies, 0.47 from the threshold
-       sink. The inhibit (case 14) makes a late stage harmless.
+       sink. The inhibit (case 14) makes a late stage harmless. The lower
+       theta costs the narrow mark its margin (case 13).
      - ``edge_block`` mismatch run at slow, -40 C and 85 C; ``offset_dir``;
        ``mc_dir``
      - closed: the resized stage of commit bbab41d kept E high at rest in 2 of 40 stages at -40 C and made CI too slow, so it went out again. The stage in use has five tail units (theta about 0.8 of before) and twice the area in the loads, copies and copy stacks, with no device added; its dark margin in ``edge_block`` is 4.8 mV at slow and 3.7 mV at slow 85, and ``mc_dir`` gives 40 of 40 at -40 C and 40 of 40 at 85 C (run D)
