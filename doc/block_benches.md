@@ -52,6 +52,10 @@ pair's V_DS at fast, 60 pA is 172 mV.
 
 ### Mismatch of the threshold
 
+The stage in use ("now") had no mismatch run of its own on this bench; in the
+channel, `mc_dir` gave 40 of 40 samples at -40 C and at 85 C (run D in the
+README). The run below is of the "after" stage.
+
 40 fixed seeds of `edge_block` at slow, at -40 C and at 85 C
 (`signoff sim signoff/umbraedge.toml edge_block --corner slow --samples 40`, the
 second with `--at temp=85`), on the "after" stage of commit bbab41d:
