@@ -22,7 +22,11 @@ wave::main wake.tcl {
     if {$ready eq ""} {
         error "VALID never rises after PD falls"
     }
-    set release [lindex [wave::crossings $t $pd $middle fall -Inf $ready] end]
+    foreach fall $falls {
+        if {$fall <= $ready} {
+            set release $fall
+        }
+    }
 
     # The gated output rises with VALID when a motion node is already high, so
     # a node high at that moment counts as one pulse.
