@@ -8,6 +8,10 @@ BLOCKS := pr_block edge_block bias_block det_block corr_block
 CHANNEL := func_typ dir_slow dir_fast mc_dir wake pd_current active_current c20 mark offset_dir
 CROSSED := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_cap_bcs,ff_cap_wcs
 
+# ngspice's overrun with XSPICE bridges at maxord=1 lands in unused page space
+# when glibc maps blocks of 32 KiB and up on their own (doc/failures.md)
+export MALLOC_MMAP_THRESHOLD_ := 32768
+
 .PHONY: all rtl test clean blocks crossed core_block $(BLOCKS) $(CHANNEL)
 
 all: rtl layout

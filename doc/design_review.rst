@@ -146,7 +146,7 @@ the part that would show it does not exist yet.
        two-edge mark at that spacing, in both directions, is the project's own
        row ``mark_dir``.
      - ``det_block`` (W_off' range); the mark bench
-     - open: with the inhibit ``mark`` at 2T + 100 us gave 4 of 4 at every corner (null ratio at most 0.073), but with the lower theta of the present edge stage run D gives 2 of 4 at typical and 3 of 4 at slow (null ratios 0.138 and 0.129), so ``mark_dir`` is back in ``signoff/pending``; W_off' is 62 to 92 us at the three corners and slow 85, and 47 to 115 us at the crossed corners
+     - met on the schematic runs of this change (``signoff sim``, extracted core): with VBN_OFF at 3.5 nA, W_off' is 59.6 us at typical and 51.9 us at fast, and ``mark`` gives 4 of 4 at typical, slow and fast (null ratios 0.0008, 0.0006, 0.0086); before, with the lower theta of the present edge stage, run D gave 2 of 4 at typical and 3 of 4 at slow. W_off' below the plan's 60 us is listed in ``signoff/pending`` (``woff_budget``); at the crossed corners W_off' is 41 to 74 us
    * - 14
      - A dark edge in the wrong direction at -40 C (``mc_dir``, slow, seed 17,
        second edge): E_BC fell 40 us before E_AB on the slow receptor tail, so
@@ -175,7 +175,7 @@ the part that would show it does not exist yet.
        theta costs the narrow mark its margin (case 13).
      - ``edge_block`` mismatch run at slow, -40 C and 85 C; ``offset_dir``;
        ``mc_dir``
-     - closed: the resized stage of commit bbab41d kept E high at rest in 2 of 40 stages at -40 C and made CI too slow, so it went out again. The stage in use has five tail units (theta about 0.8 of before) and twice the area in the loads, copies and copy stacks, with no device added; its dark margin in ``edge_block`` is 4.8 mV at slow and 3.7 mV at slow 85, and ``mc_dir`` gives 40 of 40 at -40 C and 40 of 40 at 85 C (run D)
+     - closed: the resized stage of commit bbab41d kept E high at rest in 2 of 40 stages at -40 C and made CI too slow, so it went out again. The stage in use has five tail units (theta about 0.8 of before) and twice the area in the loads, copies and copy stacks, with no device added; its dark margin in ``edge_block`` is 4.8 mV at slow and 3.7 mV at slow 85; its 40-seed mismatch run at slow gives a threshold sigma of 1.19 mV at both temperatures and a mean dark margin of 3.7 and 2.8 sigma of theta at -40 C and 85 C, with E rising on both edges in 40 of 40 samples at each (least dark margin 1.30 and 0.18 mV); ``mc_dir`` gives 40 of 40 at -40 C and 40 of 40 at 85 C (run D)
    * - 16
      - The receptor node sets the margin: C_PH is 300 to 400 fF, so a 100 us,
        100 pA edge gives only about half its swing (9 to 11 mV) at -40 C.
@@ -251,7 +251,7 @@ the part that would show it does not exist yet.
      - None in a three-receptor cell. The least spacing is stated with the
        receptor's tail included.
      - ``mark`` (2T + 100 us at 20 us, 1 nA)
-     - open: the spacing rule is not yet written into a datasheet; ``mark`` holds at 2T + 100 us at 20 us transit (null ratio at most 0.073)
+     - open: the spacing rule is not yet written into a datasheet; ``mark`` holds at 2T + 100 us at 20 us transit (null ratio at most 0.0086 in the runs of the VBN_OFF change)
    * - 24
      - Inhibit, second plan: a re-rise (chatter) of E_AB just after it falls
        fires a second pulse, clears X_BC and refills X_AB, so a right edge gives

@@ -98,9 +98,9 @@ The two edges of a narrow mark must be far enough apart, or the trailing edge
 correlates with the OFF pulse that the leading edge left at the far location,
 and the null cell fires. The least spacing is about 2T + W_off', where T is the
 transit time between neighbouring receptors, plus the receptors' settling tail
-after the edge. W_off' is 60 to 95 us across the corners (``det_block``), and the
-`mark` bench checks a two-edge mark at 2T + 100 us in both directions at 20 us,
-1 nA. With slow receptors the tail dominates: at 500 us transit, edges 0.6 to
+after the edge. W_off' is 52 us at fast and 60 us at typical (``det_block``, on
+the drawn core's extraction; the run at slow stalled), and the `mark` bench
+checks a two-edge mark at 2T + 100 us in both directions at 20 us, 1 nA. With slow receptors the tail dominates: at 500 us transit, edges 0.6 to
 1.1 ms apart gave null charge near the preferred in the review's timing model.
 
 ## Drawn core
@@ -188,6 +188,13 @@ Verilog, Tcl 8.6 with tcllib, GNU make, Magic, the IHP SG13G2 kit under `$PDK_RO
 and `signoff`, the sign-off command, which this project needs and does not
 contain. `.ci/run` installs the Debian packages that are missing and checks for
 the rest.
+
+ngspice 45 writes 24 bytes past the end of a block at the start of every
+transient of a channel deck (XSPICE logic bridges with backward Euler), and now
+and then a run aborts on it. `.ci/run` and the Makefile set
+`MALLOC_MMAP_THRESHOLD_=32768` for ngspice, which makes the overrun land in
+unused page space; set it too when calling `signoff` on the channel
+configuration by hand (`doc/failures.md`).
 
 Run the channel's main bench at typical (four 40 % edges, 100 us transit, 1 nA):
 

@@ -52,9 +52,32 @@ pair's V_DS at fast, 60 pA is 172 mV.
 
 ### Mismatch of the threshold
 
-The stage in use ("now") had no mismatch run of its own on this bench; in the
-channel, `mc_dir` gave 40 of 40 samples at -40 C and at 85 C (run D in the
-README). The run below is of the "after" stage.
+40 fixed seeds of `edge_block` at slow, at -40 C and at 85 C, on the stage in
+use ("now"): `signoff sim offline/umbraedge_offline.toml edge_block --corner
+slow --samples 40`, the second with `--at temp=85`, run on 2026-12-20 on the
+cells of this change (the edge stage is that of commit 07ada34). The bench
+feeds the stages from its own reference devices, so VBN_OFF plays no part.
+Sigma is the sample standard deviation over the 40 seeds.
+
+| figure | -40 C | 85 C |
+|---|---|---|
+| theta pos / neg, mean (mV) | 5.35 / 5.81 | 7.83 / 8.36 |
+| sigma of theta, pos / neg (mV) | 1.19 / 1.19 | 1.19 / 1.19 |
+| peak dark, mean and sigma (mV) | 9.78, 0.58 | 11.20, 0.56 |
+| dark margin (peak less theta), mean and sigma (mV) | 4.43, 1.45 | 3.37, 1.43 |
+| dark margin, least of 40 (mV) | 1.30 | 0.18 |
+| mean dark margin over sigma of theta | 3.7 | 2.8 |
+| mean dark margin over its own sigma | 3.1 | 2.4 |
+| bright margin, mean and least (mV) | 5.48, 2.84 | 4.36, 1.81 |
+| E rose on both edges | 40 of 40 | 40 of 40 |
+| E fell back after both theta ramps | 39 of 40 | 40 of 40 |
+
+At -40 C, seed 31's offset (theta pos 2.8 mV) kept E high after the positive
+theta ramp, so the run found no falling threshold of that sign. At 85 C the
+least dark margin, 0.18 mV, is a sample that E still crossed; the dark margin
+at 85 C is the tightest figure of the stage, as the plan's timing budget
+expected. In the channel, `mc_dir` gave 40 of 40 samples at -40 C and at 85 C
+(run D in the README). The run below is of the "after" stage.
 
 40 fixed seeds of `edge_block` at slow, at -40 C and at 85 C
 (`signoff sim signoff/umbraedge.toml edge_block --corner slow --samples 40`, the
@@ -104,6 +127,22 @@ Slow ran on the cells of commit bbab41d; typical and fast on the same cells
 before the pulse's switches moved to the rails; slow 85 on the cells of commit
 736721f with the core section still in the bench.
 
+With VBN_OFF at 3.5 nA instead of 2.5 nA (the narrow mark's fix, see
+`doc/failures.md`), `signoff sim offline/umbraedge_offline.toml det_block`
+on the drawn core's extraction gave:
+
+| figure | slow | typical | fast |
+|---|---|---|---|
+| W_on' (us) | stalled | 1606 | 359 |
+| W_off' (us) | stalled | 59.6 | 51.9 |
+| ON-set pulse (us) | stalled | 3.0 | 2.4 |
+| VBN_OFF dip (mV) | stalled | 251 | 216 |
+
+At slow the run stopped with "timestep too small" at node iref 1.3 us after
+the input edges, twice (with and without gmin stepping for the operating point);
+its figures are missing. The channel benches at slow ran through the same
+events (`mark`, `dir_slow`).
+
 ## Core's inhibit cases (`core_block`, outside CI)
 
 The drawn core's extraction, driven by four edge-stage stand-ins: right and left
@@ -139,7 +178,8 @@ Each line drives one unit load held at 0.6 V.
 | VBN | 10 | 12.9 | 13.7 | 16.7 |
 | VBP | 10 | 10.0 | 10.1 | 10.1 |
 | VBN_ON | 0.25 | 0.15 | 0.31 | 1.72 |
-| VBN_OFF | 2.5 | 2.34 | 3.24 | 5.36 |
+| VBN_OFF, before | 2.5 | 2.34 | 3.24 | 5.36 |
+| VBN_OFF, now | 3.5 | 3.80 | 4.63 | 6.45 |
 | VBP_M | 20 | 26.1 | 30.4 | 39.3 |
 | supply in power-down | | 0.02 | 0.07 | 1.37 |
 | supply, active | | 84.6 | 93.9 | 114 |
@@ -150,57 +190,62 @@ and long sg13_lv nMOS gain current with V_DS. VBP_M copies two VBN units and
 doubles the excess; the pMOS line VBP is within 1 %. At fast, VBN_ON is set by
 the unit's own floor at V_GS of a few mV (1.3 nA at V_GS = 0). Every budget that
 a line sets (theta, W_on', W_off', I_R) is measured on its own block, at its own
-V_DS, in the tables above. The typical column is the first landing's run; ue_bias
-has not changed since.
+V_DS, in the tables above. The typical column is the first landing's run; since
+then only VBN_OFF's source has changed (0.35 um wide instead of 0.25 um), and
+its "now" row and the supply currents below come from a `signoff sim` run of
+that change: in power-down 0.02, 0.07 and 1.37 nA, active 86.5, 95.9 and
+116 nA at slow, typical and fast.
 
 ## Crossed corners
 
 `make crossed` runs every block bench at ss -40 C 1.32 V, ss 85 C 1.08 V,
 ff 85 C 1.08 V, ff -40 C 1.32 V, ss with the capacitors at bcs and ff with the
-capacitors at wcs (configuration `offline/umbraedge_offline.toml`). It was run
-once on the cells of commit 736721f for the bias generator, detectors and
-correlation cell, and once on the final cells (commit 27d0c0b, the first
-landing's edge stage and receptor) for `pr_block` and `edge_block`.
+capacitors at wcs (configuration `offline/umbraedge_offline.toml`). The tables
+below come from `signoff sim` runs of that configuration on 2026-12-20: the
+receptor, edge stage and correlation cell on the cells of commit 1c8dec4 (the
+edge stage in use, with five tail units), the bias generator and the detectors
+again after VBN_OFF was raised to 3.5 nA. The detectors and correlation cell
+are simulated on the drawn core's extraction, the rest from the schematic.
 
-| figure | ss cold high | ss hot low | ff hot low | ff cold high | ss cap bcs | ff cap wcs |
+| bias, detectors, correlation | ss cold high | ss hot low | ff hot low | ff cold high | ss cap bcs | ff cap wcs |
 |---|---|---|---|---|---|---|
 | VBN_ON (nA) | 0.15 | 0.24 | 1.72 | 0.89 | 0.15 | 1.72 |
+| VBN_OFF (nA) | 3.82 | 3.99 | 6.41 | 6.45 | 3.80 | 6.45 |
 | VBP_M (nA) | 29.8 | 29.0 | 36.2 | 32.6 | 26.3 | 39.7 |
 | I_R (nA) | 29.5 | 28.9 | 36.1 | 32.2 | 26.2 | 39.3 |
 | stack leakage (pA) | 1.0 | 1.2 | 75 | 8.6 | 0.23 | 96 |
 | stack over I_R | 432 | 188 | 255 | 572 | 206 | 398 |
-| W_on' (us) | 2904 | 1603 | 244 | 540 | 1719 | 366 |
-| W_off' (us) | 115 | 92.3 | 46.7 | 52.2 | 69.6 | 71.6 |
-| ON-set pulse (us) | 4.6 | 4.0 | 2.0 | 1.9 | 3.1 | 2.8 |
-| core: least preferred charge (pC) | 3.69 | 2.85 | 1.88 | 1.78 | 1.84 | 3.12 |
-| core: null over preferred | 0.0002 | 0.0004 | 0.018 | 0.0007 | 0.0004 | 0.011 |
+| W_on' (us) | 3276 | 1842 | 287 | 630 | stalled | 425 |
+| W_off' (us) | 74.2 | 59.7 | 40.7 | 46.5 | stalled | 62.8 |
+| ON-set pulse (us) | 3.9 | 3.3 | 2.0 | 2.2 | stalled | 2.9 |
 
-The core section was still part of `det_block` in these runs. At ss cold high
-and ss cap bcs that run stalled ("timestep too small" at node iref) with the
-project's reltol of 1e-4; the figures in those two columns come from a second
-run with reltol 3e-4 and trtol 1 in the bench.
+`det_block` at ss cap bcs stopped with "timestep too small" at node iref 0.4 us
+after its input edges, as at slow.
 
-Two budgets are missed at crossed corners. At ff, 85 C, 1.08 V, W_off' is
-46.7 us and W_on' 244 us, against the plan's 60 and 300 us, and at ff, -40 C,
-1.32 V W_off' is 52.2 us: the fast sinks at low supply swing their nodes less.
-At ss, -40 C, 1.32 V W_off' reaches 115 us, above the 100 us that the narrow
-mark's spacing assumes. The core still gave the right direction in every case
-there (null at most 0.018 of preferred). These are listed in `signoff/pending`
-and are not mended yet.
+Budgets missed at crossed corners: W_off' is below the plan's 60 us at ff,
+85 C, 1.08 V (40.7 us), at ff, -40 C, 1.32 V (46.5 us) and, just, at ss, 85 C,
+1.08 V (59.7 us), and W_on' is below the plan's 300 us at ff, 85 C, 1.08 V
+(287 us): the fast sinks at low supply swing their nodes less, and the OFF pulse
+is shorter by design since VBN_OFF was raised. W_off' at ss, -40 C, 1.32 V is
+74.2 us, inside the 100 us that the narrow mark's spacing allows (it was 115 us
+before VBN_OFF was raised). An OFF pulse needs to outlast only the gap when a
+stage falls before the far stage rises, and an ON memory only the time to the
+far OFF-set. The channel's rows were not run at crossed corners. These misses are
+listed in `signoff/pending`.
 
 | receptor and edge stage | ss cold high | ss hot low | ff hot low | ff cold high | ss cap bcs | ff cap wcs |
 |---|---|---|---|---|---|---|
-| theta neg / pos (mV) | 6.54 / 6.46 | 9.77 / 9.65 | 9.24 / 9.12 | 6.49 / 6.39 | 6.56 / 6.48 | 9.13 / 8.99 |
-| peak bright / dark (mV) | 12.0 / 10.3 | 13.6 / 11.9 | 11.7 / 10.6 | 11.1 / 9.7 | 12.2 / 10.4 | 11.5 / 10.4 |
-| dark margin over theta (mV) | 3.88 | 2.23 | 1.45 | 3.27 | 3.92 | 1.37 |
-| C_PH (fF) | 383 | 384 | 409 | 400 | 389 | 406 |
-| load V_SG at 60 pA (mV) | 360 | 252 | 150 | 256 | 363 | 153 |
-| stage supply (nA) | 151 | 165 | 181 | 153 | 148 | 183 |
-| B settled after reset (us) | stalled | 411 | 324 | 232 | 247 | 299 |
-| receptor in power-down (nA) | 0.04 | 0.58 | 7.1 | 0.13 | 0.20 | 9.1 |
+| theta neg / pos (mV) | 5.46 / 5.35 | 8.02 / 7.87 | 7.22 / 7.05 | 5.44 / 5.33 | 5.46 / 5.36 | 7.08 / 6.89 |
+| theta off neg / pos (mV) | 3.95 / 4.03 | 5.98 / 6.07 | 5.40 / 5.48 | 3.98 / 4.05 | 4.09 / 4.16 | 5.13 / 5.22 |
+| peak bright / dark (mV) | 11.7 / 10.1 | 13.2 / 11.6 | 11.2 / 10.1 | 10.6 / 9.3 | 11.8 / 10.1 | 10.9 / 9.9 |
+| dark margin over theta (mV) | 4.73 | 3.68 | 3.09 | 4.01 | 4.78 | 3.02 |
+| C_PH (fF) | 395 | 396 | 426 | 414 | 401 | 425 |
+| load V_SG at 60 pA (mV) | 360 | 252 | 152 | 256 | 363 | 155 |
+| stage ab supply, idle (nA) | 183 | 198 | 220 | 186 | 180 | 223 |
+| B settled after reset (us) | 265 | 414 | 314 | 229 | 249 | 289 |
+| receptor in power-down (nA) | 0.04 | 0.59 | 7.6 | 0.17 | 0.20 | 10.7 |
 
-`pr_block` stalled at ss cold high ("timestep too small" at node vbn, whose line
-carries only the bench's 20 fF). The edge stage works at every crossed corner,
-and its nominal dark margin is smallest at ff, 85 C (1.4 mV at 1.08 V and with
-wcs capacitors), as at the fast corner (1.35 mV).
+The edge stage works at every crossed corner; its nominal dark margin is
+smallest at ff, 85 C with wcs capacitors (3.0 mV) and at ff, 85 C, 1.08 V
+(3.1 mV), as at the fast corner (3.0 mV).
 

@@ -148,10 +148,25 @@ are from schematic simulation unless an entry says otherwise.
   run D gave 2 of 4 at typical (null ratio 0.138) and 3 of 4 at slow (0.129),
   both on the trailing dark edge, and 4 of 4 at fast. A lower theta keeps each
   stage high further down the leading edge's receptor tail, so its OFF-set
-  comes later and overlaps the trailing edge's ON memory for longer. Not mended
-  in this round; the row is back in ``signoff/pending``. Next: a shorter OFF
-  pulse at typical and slow, or a stage whose falling threshold sits closer to
-  its rising one (0.75 of it now).
+  comes later and overlaps the trailing edge's ON memory for longer. The row
+  went back into ``signoff/pending``.
+- Probed (``mark`` at slow and typical with X, Y, E and M saved, outside CI):
+  on the trailing edge of the right-moving mark, E_BC had fallen 71 us after the
+  leading edge at slow (73 us at typical), so Y_BC stayed above the stack's
+  threshold until 156 us (about 160 us at typical); the trailing edge set X_AB
+  at 151 us (153 us), and M_L was low for 5 to 8 us. The overlap was a few us
+  of an 85 us OFF pulse, so a shorter OFF pulse mends it without a new path.
+- Fix (attempt 2 of the row): the VBN_OFF line carries 3.5 nA instead of 2.5 nA
+  (``ue_bias``: its source device 0.35 um wide instead of 0.25 um; the drawn
+  core is unchanged). ``det_block`` gives W_off' of 59.6 us at typical (was
+  84.1) and 51.9 us at fast (was 61.7); the ON-set pulse, whose delay node is
+  discharged by two VBN_OFF units, shortens from 3.7 to 3.0 us at typical.
+  ``mark`` then gave 4 of 4 at typical (null ratio 0.0008), slow (0.0006) and
+  fast (0.0086) in ``signoff sim`` runs of this change; ``dir_slow`` at slow
+  and ``dir_fast`` at fast still gave 4 of 4. W_off' at fast is now below the
+  plan's 60 us; the preferred charge there is still above 1 pC (``core_pair``),
+  and an OFF pulse only needs to outlast the gap when a stage falls before the
+  far stage rises, which none of the benches' edges at fast do.
 
 ## Inhibit with the memory still coupled to E
 
@@ -296,3 +311,35 @@ are from schematic simulation unless an entry says otherwise.
   on a clean clone) took 103 minutes: 80 ``mc_dir`` runs of about 8 minutes,
   eight at a time, are four fifths of it. The 30-minute aim is still missed by
   far, and the margin to CI's 120-minute limit is small.
+
+## A heap overrun in ngspice with logic bridges and backward Euler
+
+- Failed: after ``VBN_OFF`` was raised, ``func_typ`` at typical aborted about
+  40 s into its run with "corrupted size vs. prev_size" (exit code -6), right
+  after "Transient op finished successfully", every time it was rerun. The same
+  abort, at the same point, had ended the planted fault's run of ``func_typ`` in
+  the CI run of commit 1c8dec4, while the same faulted deck ran to its end here
+  five times.
+- Cause: valgrind's memcheck on the deck showed ngspice writing 24 bytes past
+  the end of a 39,784-byte block at the start of the transient, whichever way
+  the operating point was found (gmin stepping, source stepping, the transient
+  operating point, or none with ``uic``). Small decks narrowed it down: an
+  ``adc_bridge`` alone with ``maxord=1`` gives the overrun; the same deck with
+  gear of order 2 or with the trapezoidal method does not, nor do the kit's
+  transistors alone. Every channel deck has carried the overrun since the
+  channel configuration moved to gear of order 1; whether it aborts depends on
+  what glibc placed after the block, which changes with the netlist, the paths
+  and the environment, so one run in some hundreds aborted.
+- Tried: gear of order 2 and damped trapezoidal integration (``xmu=0.4``)
+  both stalled with "timestep too small" at the edge stages' transitions again,
+  in ``func_typ``, ``mark`` and ``dir_slow`` (see "Transient stalls at the edge
+  stages' output transitions"). ``gminsteps=0`` kept the run from aborting but
+  not the overrun.
+- Fix: ngspice runs with ``MALLOC_MMAP_THRESHOLD_=32768`` in its environment
+  (``.ci/run`` and the Makefile export it), so glibc maps blocks of 32 KiB and
+  more on pages of their own, and the 24 bytes land in the unused end of the
+  block's last page. The deck that aborted every time ran through with it. The
+  integration method and every tolerance stay as they were. This is a defect of
+  ngspice 45 with XSPICE bridges at ``maxord=1``, not of the design: the
+  overrun is still there, and a deck whose block ends within 24 bytes of a page
+  boundary would not be covered.
