@@ -146,7 +146,7 @@ the part that would show it does not exist yet.
        two-edge mark at that spacing, in both directions, is the project's own
        row ``mark_dir``.
      - ``det_block`` (W_off' range); the mark bench
-     - met on the schematic runs of this change (``signoff sim``, extracted core): with VBN_OFF at 3.5 nA, W_off' is 59.6 us at typical and 51.9 us at fast, and ``mark`` gives 4 of 4 at typical, slow and fast (null ratios 0.0008, 0.0006, 0.0086); before, with the lower theta of the present edge stage, run D gave 2 of 4 at typical and 3 of 4 at slow. W_off' below the plan's 60 us is listed in ``signoff/pending`` (``woff_budget``); at the crossed corners W_off' is 41 to 74 us
+     - met on the schematic runs of this change (``signoff sim``, extracted core): with VBN_OFF at 3.5 nA, W_off' is 51.6 us at slow, 59.6 us at typical and 51.9 us at fast, and ``mark`` gives 4 of 4 at typical, slow and fast (null ratios 0.0008, 0.0006, 0.0086, also in run E of the README); before, with the lower theta of the present edge stage, run D gave 2 of 4 at typical and 3 of 4 at slow. W_off' below the plan's 60 us is listed in ``signoff/pending`` (``woff_budget``); at the crossed corners W_off' is 41 to 74 us
    * - 14
      - A dark edge in the wrong direction at -40 C (``mc_dir``, slow, seed 17,
        second edge): E_BC fell 40 us before E_AB on the slow receptor tail, so
@@ -158,7 +158,7 @@ the part that would show it does not exist yet.
        fall (see cases 19 and 20).
      - ``offset_dir`` (stages 3.5 mV apart, -40 C, four edges);
        ``core_block`` (late-fall cases, outside CI); ``mc_dir``
-     - covered on the extracted core: ``offset_dir`` gives 4 of 4 at slow; the first landed design gave 3 of 4 with a null ratio of 850 on the same bench; ``mc_dir`` gives 40 of 40 at -40 C and 40 of 40 at 85 C (run D in the README)
+     - covered on the extracted core: ``offset_dir`` gives 4 of 4 at slow; the first landed design gave 3 of 4 with a null ratio of 850 on the same bench; ``mc_dir`` gives 40 of 40 at -40 C and 40 of 40 at 85 C (runs D and E in the README)
    * - 15
      - An edge gives no pulse at -40 C and 85 C (seed 8): abs(VA - VB) peaked at
        9.1 mV from a resting offset of -1.3 mV, and E_AB never rose. The
@@ -175,7 +175,7 @@ the part that would show it does not exist yet.
        theta costs the narrow mark its margin (case 13).
      - ``edge_block`` mismatch run at slow, -40 C and 85 C; ``offset_dir``;
        ``mc_dir``
-     - closed: the resized stage of commit bbab41d kept E high at rest in 2 of 40 stages at -40 C and made CI too slow, so it went out again. The stage in use has five tail units (theta about 0.8 of before) and twice the area in the loads, copies and copy stacks, with no device added; its dark margin in ``edge_block`` is 4.8 mV at slow and 3.7 mV at slow 85; its 40-seed mismatch run at slow gives a threshold sigma of 1.19 mV at both temperatures and a mean dark margin of 3.7 and 2.8 sigma of theta at -40 C and 85 C, with E rising on both edges in 40 of 40 samples at each (least dark margin 1.30 and 0.18 mV); ``mc_dir`` gives 40 of 40 at -40 C and 40 of 40 at 85 C (run D)
+     - closed: the resized stage of commit bbab41d kept E high at rest in 2 of 40 stages at -40 C and made CI too slow, so it went out again. The stage in use has five tail units (theta about 0.8 of before) and twice the area in the loads, copies and copy stacks, with no device added; its dark margin in ``edge_block`` is 4.8 mV at slow and 3.7 mV at slow 85; its 40-seed mismatch run at slow gives a threshold sigma of 1.19 mV at both temperatures and a mean dark margin of 3.7 and 2.8 sigma of theta at -40 C and 85 C, with E rising on both edges in 40 of 40 samples at each (least dark margin 1.30 and 0.18 mV); ``mc_dir`` gives 40 of 40 at -40 C and 40 of 40 at 85 C (runs D and E)
    * - 16
      - The receptor node sets the margin: C_PH is 300 to 400 fF, so a 100 us,
        100 pA edge gives only about half its swing (9 to 11 mV) at -40 C.
@@ -195,7 +195,7 @@ the part that would show it does not exist yet.
        3.2 ms, ``func_typ`` 5.0 to 2.4 ms, ``dir_fast`` 5.0 to 2.0 ms, ``c20``
        12.5 to 6.4 ms, ``mark`` 3.0 to 2.0 ms). The samples stay at 40.
      - the time of ``.ci/run``
-     - open: ``.ci/run`` takes 103 minutes (run D), against the aim of 30. An ``mc_dir`` run has about 31,500 time points, a third of them in the counted wake-up and about 5,000 around each edge; a looser truncation tolerance stalls the solver (``doc/failures.md``)
+     - open: ``.ci/run`` takes 115 minutes (run E; 103 in run D), against the aim of 30 and close to CI's limit of 120. An ``mc_dir`` run has about 31,500 time points, a third of them in the counted wake-up and about 5,000 around each edge; a looser truncation tolerance stalls the solver (``doc/failures.md``)
    * - 18
      - Bias lines run above their design currents at typical in ``bias_block``
        (VBN 13.7 nA for 10, VBP_M 30.4 nA for 20).

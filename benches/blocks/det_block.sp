@@ -54,7 +54,9 @@ Cw_m_off m_off 0 5f
 Xl_on vdda mr_on logic_in
 Xl_off vdda mr_off logic_in
 
-.tran 0.2u 3800u 0 0.25u
+* Steps of at most 0.1 us: with 0.25 us the run at slow stopped with "timestep
+* too small" at node iref as the OFF input rose, once VBN_OFF carried 3.5 nA.
+.tran 0.2u 3800u 0 0.1u
 
 .control
 run

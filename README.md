@@ -98,8 +98,8 @@ The two edges of a narrow mark must be far enough apart, or the trailing edge
 correlates with the OFF pulse that the leading edge left at the far location,
 and the null cell fires. The least spacing is about 2T + W_off', where T is the
 transit time between neighbouring receptors, plus the receptors' settling tail
-after the edge. W_off' is 52 us at fast and 60 us at typical (``det_block``, on
-the drawn core's extraction; the run at slow stalled), and the `mark` bench
+after the edge. W_off' is 52 us at slow and fast and 60 us at typical (``det_block``, on
+the drawn core's extraction), and the `mark` bench
 checks a two-edge mark at 2T + 100 us in both directions at 20 us, 1 nA. With slow receptors the tail dominates: at 500 us transit, edges 0.6 to
 1.1 ms apart gave null charge near the preferred in the review's timing model.
 
@@ -124,40 +124,37 @@ three corners. A planted missing via on one capacitor unit is caught by LVS.
 
 ## Results
 
-The figures below come from one run, D: `.ci/run` on a clean clone of commit
-33b8fbe on 2026-12-20, with an empty HOME and CI=true, which took 103 minutes
-(6169 s) on 8 cores. Its `signoff run signoff/ue_core.toml` ended SIGNOFF PASS.
-`signoff run signoff/umbraedge.toml` ended SIGNOFF FAIL, because `mark_dir`
-failed and was not in `signoff/pending`; the row went back on that list
-afterwards, and nothing else failed outside it. The core was simulated from its
-extraction (ue_core drawn); the receptors, edge stages and bias generator from
-the schematic with junction areas and estimated wire loads. Corners: typical is
-tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is ff, 1.32 V, 85 C.
+The figures below come from one run, E: `.ci/run` on a clean clone of commit
+c6bddf5 on 2026-12-21, with an empty HOME and CI=true, on 8 cores. Its
+`signoff run signoff/ue_core.toml` ended SIGNOFF PASS, and `signoff run
+signoff/umbraedge.toml` ended SIGNOFF OPEN: every row that is not in
+`signoff/pending` was met and its planted fault was caught; `.ci/run` exited 0.
+The core
+was simulated from its extraction (ue_core drawn); the receptors, edge stages
+and bias generator from the schematic with junction areas and estimated wire
+loads. Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is
+ff, 1.32 V, 85 C.
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
 | func_typ: edges right of 4 (100 us, 1 nA) | at least 4 | 4 | | | met |
-| func_typ: null over preferred charge | at most 0.10 | 0.0004 | | | met |
+| func_typ: null over preferred charge | at most 0.10 | 0.0005 | | | met |
 | dir_slow: edges right of 4 (500 us, 100 pA) | at least 4 | 4 | 4 | 4 | met |
-| dir_slow: null over preferred charge | at most 0.10 | 0.0003 | 0.0002 | 0.030 | met |
+| dir_slow: null over preferred charge | at most 0.10 | 0.0003 | 0.0003 | 0.036 | met |
 | dir_fast: edges right of 4 (20 us, 1 nA) | at least 4 | 4 | 4 | 4 | met |
-| dir_fast: null over preferred charge | at most 0.10 | 0.0005 | 0.0004 | 0.0057 | met |
+| dir_fast: null over preferred charge | at most 0.10 | 0.0006 | 0.0006 | 0.0065 | met |
 | mc_dir: share of 40 samples right on all 4 edges (100 us, 100 pA) | at least 0.95 | | 1.0 (40 of 40) at -40 C and 1.0 (40 of 40) at 85 C | | met |
 | wake: power-down release to VALID (us) | at most 1000 | 672.5 | 672.5 | 672.5 | met |
 | wake: motion pulses after VALID | at most 0 | 0 | 0 | 0 | met |
 | pd_current: supply current in power-down (nA) | at most 100 | 1.9 | 0.16 | 43.2 | met |
-| active_current: supply current, valid, 1 nA (uA) | at most 1.5 | 0.439 | | | met |
-| mark: edges right of 4, two-edge mark at 2T + 100 us (20 us, 1 nA) | at least 4 | 2 (null 0.138) | 3 (null 0.129) | 4 (null 0.0086) | missed at typical and slow |
+| active_current: supply current, valid, 1 nA (uA) | at most 1.5 | 0.441 | | | met |
+| mark: edges right of 4, two-edge mark at 2T + 100 us (20 us, 1 nA) | at least 4 | 4 (null 0.0008) | 4 (null 0.0006) | 4 (null 0.0086) | met |
 | offset_dir: edges right of 4, stages 3.5 mV apart (100 us, 100 pA) | at least 4 | | 4 | | met |
 | c20 (stretch): edges right of 4 at 20 %, 1 nA | at least 4 | 4 | | | met |
 | c20 (stretch): edges right of 4 at 20 %, 100 pA | at least 4 | 0 | | | missed, as the review expected |
-| core_pair (drawn core alone): least preferred charge (pC) | at least 1 | 2.68 | 2.27 | 2.59 | met |
-| core_pair: null over preferred charge | at most 0.1 | 0.0005 | 0.0004 | 0.016 | met |
+| core_pair (drawn core alone): least preferred charge (pC) | at least 1 | 1.88 | 1.39 | 2.17 | met |
+| core_pair: null over preferred charge | at most 0.1 | 0.0007 | 0.0006 | 0.019 | met |
 | model_agree, model_sweep, sequencer testbench and flow | | | | | not built |
-
-At slow, run D's wake script took a dip of PD in the first 10 ns of the run as
-the release and printed 722.5 us; the corrected script (`meas/wake.tcl`, which
-now takes PD's last fall before VALID) gives 672.5 us on the same waveform.
 
 The mark, offset_dir and core_pair rows are the project's own; every other row
 is the specification's. The rows that are missed or not built are listed, with
@@ -168,11 +165,14 @@ the edge stage's mismatch run and the crossed corners are in
 The drawn core measures 10,020 um2 (`ue_core.area_um2`) and carries 583 fF of
 extracted wiring capacitance (`ue_core.wiring_fF`), about 94 fF of it on each of
 X_AB and X_BC and 63 fF on each of Y_AB and Y_BC. DRC (the kit's KLayout deck)
-is clean and LVS matches (run D).
+is clean and LVS matches (run E).
 
-CI misses its 30-minute aim by far: run D took 103 minutes, and CI's limit
-is 120. Four fifths of it is `mc_dir`, 80 runs of the whole channel of about 8
-minutes each, eight at a time. A run has about 31,500 time points: a third in
+CI misses its 30-minute aim by far: run E took 115 minutes (6875 s; the
+channel's rows 6258 s, its planted fault 613 s), against 103 minutes for run D
+of commit 33b8fbe, and CI's limit is 120, so the margin is 5 minutes on this
+machine. Two block-bench runs of one thread each (`det_block`, at nice 10) ran
+beside it for about 20 minutes. Four fifths of it is `mc_dir`, 80 runs of the
+whole channel of about 8 minutes each, eight at a time. A run has about 31,500 time points: a third in
 the counted wake-up before the first edge (power-down release, reset pulse and
 clock), and about 5,000 around each of the four edges, where the logic
 transitions of the edge stages and detectors need steps of 0.02 to 0.5 ns. Each

@@ -77,7 +77,7 @@ theta ramp, so the run found no falling threshold of that sign. At 85 C the
 least dark margin, 0.18 mV, is a sample that E still crossed; the dark margin
 at 85 C is the tightest figure of the stage, as the plan's timing budget
 expected. In the channel, `mc_dir` gave 40 of 40 samples at -40 C and at 85 C
-(run D in the README). The run below is of the "after" stage.
+(runs D and E in the README). The run below is of the "after" stage.
 
 40 fixed seeds of `edge_block` at slow, at -40 C and at 85 C
 (`signoff sim signoff/umbraedge.toml edge_block --corner slow --samples 40`, the
@@ -133,15 +133,15 @@ on the drawn core's extraction gave:
 
 | figure | slow | typical | fast |
 |---|---|---|---|
-| W_on' (us) | stalled | 1606 | 359 |
-| W_off' (us) | stalled | 59.6 | 51.9 |
-| ON-set pulse (us) | stalled | 3.0 | 2.4 |
-| VBN_OFF dip (mV) | stalled | 251 | 216 |
+| W_on' (us) | 2373 | 1606 | 359 |
+| W_off' (us) | 51.6 | 59.6 | 51.9 |
+| ON-set pulse (us) | 3.2 | 3.0 | 2.4 |
+| VBN_OFF dip (mV) | 224 | 251 | 216 |
 
-At slow the run stopped with "timestep too small" at node iref 1.3 us after
-the input edges, twice (with and without gmin stepping for the operating point);
-its figures are missing. The channel benches at slow ran through the same
-events (`mark`, `dir_slow`).
+At slow the run first stopped with "timestep too small" at node iref 1.3 us
+after the input edges, twice (with and without gmin stepping for the operating
+point). The bench now limits its steps to 0.1 us instead of 0.25 us, and the
+slow column comes from that deck; typical and fast ran with 0.25 us steps.
 
 ## Core's inhibit cases (`core_block`, outside CI)
 
@@ -215,16 +215,17 @@ are simulated on the drawn core's extraction, the rest from the schematic.
 | I_R (nA) | 29.5 | 28.9 | 36.1 | 32.2 | 26.2 | 39.3 |
 | stack leakage (pA) | 1.0 | 1.2 | 75 | 8.6 | 0.23 | 96 |
 | stack over I_R | 432 | 188 | 255 | 572 | 206 | 398 |
-| W_on' (us) | 3276 | 1842 | 287 | 630 | stalled | 425 |
-| W_off' (us) | 74.2 | 59.7 | 40.7 | 46.5 | stalled | 62.8 |
-| ON-set pulse (us) | 3.9 | 3.3 | 2.0 | 2.2 | stalled | 2.9 |
+| W_on' (us) | 3276 | 1842 | 287 | 630 | 2003 | 425 |
+| W_off' (us) | 74.2 | 59.7 | 40.7 | 46.5 | 41.9 | 62.8 |
+| ON-set pulse (us) | 3.9 | 3.3 | 2.0 | 2.2 | 2.7 | 2.9 |
 
-`det_block` at ss cap bcs stopped with "timestep too small" at node iref 0.4 us
-after its input edges, as at slow.
+`det_block` at ss cap bcs first stopped with "timestep too small" at node iref
+0.4 us after its input edges, as at slow; its column comes from the deck with
+0.1 us steps, the other columns from the deck with 0.25 us steps.
 
 Budgets missed at crossed corners: W_off' is below the plan's 60 us at ff,
-85 C, 1.08 V (40.7 us), at ff, -40 C, 1.32 V (46.5 us) and, just, at ss, 85 C,
-1.08 V (59.7 us), and W_on' is below the plan's 300 us at ff, 85 C, 1.08 V
+85 C, 1.08 V (40.7 us), at ss with bcs capacitors (41.9 us), at ff, -40 C,
+1.32 V (46.5 us) and, just, at ss, 85 C, 1.08 V (59.7 us), and W_on' is below the plan's 300 us at ff, 85 C, 1.08 V
 (287 us): the fast sinks at low supply swing their nodes less, and the OFF pulse
 is shorter by design since VBN_OFF was raised. W_off' at ss, -40 C, 1.32 V is
 74.2 us, inside the 100 us that the narrow mark's spacing allows (it was 115 us

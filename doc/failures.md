@@ -158,15 +158,16 @@ are from schematic simulation unless an entry says otherwise.
   of an 85 us OFF pulse, so a shorter OFF pulse mends it without a new path.
 - Fix (attempt 2 of the row): the VBN_OFF line carries 3.5 nA instead of 2.5 nA
   (``ue_bias``: its source device 0.35 um wide instead of 0.25 um; the drawn
-  core is unchanged). ``det_block`` gives W_off' of 59.6 us at typical (was
-  84.1) and 51.9 us at fast (was 61.7); the ON-set pulse, whose delay node is
-  discharged by two VBN_OFF units, shortens from 3.7 to 3.0 us at typical.
-  ``mark`` then gave 4 of 4 at typical (null ratio 0.0008), slow (0.0006) and
-  fast (0.0086) in ``signoff sim`` runs of this change; ``dir_slow`` at slow
-  and ``dir_fast`` at fast still gave 4 of 4. W_off' at fast is now below the
-  plan's 60 us; the preferred charge there is still above 1 pC (``core_pair``),
-  and an OFF pulse only needs to outlast the gap when a stage falls before the
-  far stage rises, which none of the benches' edges at fast do.
+  core is unchanged). ``det_block`` gives W_off' of 51.6 us at slow (was
+  82.7), 59.6 us at typical (was 84.1) and 51.9 us at fast (was 61.7); the
+  ON-set pulse, whose delay node is discharged by two VBN_OFF units, shortens
+  from 3.7 to 3.0 us at typical. ``mark`` then gave 4 of 4 at typical (null
+  ratio 0.0008), slow (0.0006) and fast (0.0086) in ``signoff sim`` runs of
+  this change; ``dir_slow`` at slow and ``dir_fast`` at fast still gave 4 of 4.
+  W_off' is now below the plan's 60 us at every corner (``woff_budget`` in
+  ``signoff/pending``); the preferred charge is still above 1 pC
+  (``core_pair``: 1.39 pC at slow), and an OFF pulse only needs to outlast the
+  gap when a stage falls before the far stage rises.
 
 ## Inhibit with the memory still coupled to E
 
@@ -310,7 +311,9 @@ are from schematic simulation unless an entry says otherwise.
   the two configurations run side by side. Run D (``.ci/run`` of commit 33b8fbe
   on a clean clone) took 103 minutes: 80 ``mc_dir`` runs of about 8 minutes,
   eight at a time, are four fifths of it. The 30-minute aim is still missed by
-  far, and the margin to CI's 120-minute limit is small.
+  far, and the margin to CI's 120-minute limit is small: run E (commit
+  c6bddf5, VBN_OFF at 3.5 nA) took 115 minutes, its planted fault's rerun 613 s
+  of it, with two single-thread block benches beside it for about 20 minutes.
 
 ## A heap overrun in ngspice with logic bridges and backward Euler
 
