@@ -3,7 +3,7 @@
 
 * coupling cap
 * Top plate on Y, so the bottom plate's parasitic sits on the driven input.
-XC1a Y EB cap_cmim w=6.28u l=6.28u                                                      $ 360 fF as six 60 fF units: W_off' of 60 us at fast, 5.4 nA there
+XC1a Y EB cap_cmim w=6.28u l=6.28u                                                      $ 360 fF as six 60 fF units: W_off' of 52 to 60 us at the corners with VBN_OFF at 3.5 nA
 XC1b Y EB cap_cmim w=6.28u l=6.28u
 XC1c Y EB cap_cmim w=6.28u l=6.28u
 XC1d Y EB cap_cmim w=6.28u l=6.28u
