@@ -27,7 +27,7 @@ XMon_ref VBN_ON VBN_ON VSSA VSSA sg13_lv_nmos w=0.3u l=10u as=0.12p ad=0.12p ps=
 * VBN_OFF, 3.5 nA
 * Well above the unit's 1.3 nA at V_GS = 0 at fast, 85 C, so the line still sets W_off' there.
 * 3.5 rather than 2.5 nA: a narrow mark's trailing edge (2T + 100 us) met the OFF pulse
-* that its leading edge left at the far location; W_off' is about 0.7 of before.
+* that its leading edge left at the far location; W_off' is 0.6 to 0.85 of before.
 XMoff_src VBN_OFF VBP VDDA VDDA sg13_lv_pmos w=0.35u l=4u as=0.14p ad=0.14p ps=1.5u pd=1.5u $ width ratio 0.35 of the unit
 XMoff_ref VBN_OFF VBN_OFF VSSA VSSA sg13_lv_nmos w=0.3u l=10u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 

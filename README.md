@@ -98,9 +98,10 @@ The two edges of a narrow mark must be far enough apart, or the trailing edge
 correlates with the OFF pulse that the leading edge left at the far location,
 and the null cell fires. The least spacing is about 2T + W_off', where T is the
 transit time between neighbouring receptors, plus the receptors' settling tail
-after the edge. W_off' is 52 us at slow and fast and 60 us at typical (``det_block``, on
-the drawn core's extraction), and the `mark` bench
-checks a two-edge mark at 2T + 100 us in both directions at 20 us, 1 nA. With slow receptors the tail dominates: at 500 us transit, edges 0.6 to
+after the edge. W_off' is 52 us at slow and fast and 60 us at typical
+(``det_block``, on the drawn core's extraction), and the `mark` bench checks a
+two-edge mark at 2T + 100 us in both directions at 20 us, 1 nA. With slow
+receptors the tail dominates: at 500 us transit, edges 0.6 to
 1.1 ms apart gave null charge near the preferred in the review's timing model.
 
 ## Drawn core
@@ -129,8 +130,7 @@ c6bddf5 on 2026-12-21, with an empty HOME and CI=true, on 8 cores. Its
 `signoff run signoff/ue_core.toml` ended SIGNOFF PASS, and `signoff run
 signoff/umbraedge.toml` ended SIGNOFF OPEN: every row that is not in
 `signoff/pending` was met and its planted fault was caught; `.ci/run` exited 0.
-The core
-was simulated from its extraction (ue_core drawn); the receptors, edge stages
+The core was simulated from its extraction (ue_core drawn); the receptors, edge stages
 and bias generator from the schematic with junction areas and estimated wire
 loads. Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is
 ff, 1.32 V, 85 C.
@@ -172,7 +172,8 @@ channel's rows 6258 s, its planted fault 613 s), against 103 minutes for run D
 of commit 33b8fbe, and CI's limit is 120, so the margin is 5 minutes on this
 machine. Two block-bench runs of one thread each (`det_block`, at nice 10) ran
 beside it for about 20 minutes. Four fifths of it is `mc_dir`, 80 runs of the
-whole channel of about 8 minutes each, eight at a time. A run has about 31,500 time points: a third in
+whole channel of about 8 minutes each, eight at a time. A run has about 31,500
+time points: a third in
 the counted wake-up before the first edge (power-down release, reset pulse and
 clock), and about 5,000 around each of the four edges, where the logic
 transitions of the edge stages and detectors need steps of 0.02 to 0.5 ns. Each

@@ -329,10 +329,11 @@ are from schematic simulation unless an entry says otherwise.
   operating point, or none with ``uic``). Small decks narrowed it down: an
   ``adc_bridge`` alone with ``maxord=1`` gives the overrun; the same deck with
   gear of order 2 or with the trapezoidal method does not, nor do the kit's
-  transistors alone. Every channel deck has carried the overrun since the
-  channel configuration moved to gear of order 1; whether it aborts depends on
-  what glibc placed after the block, which changes with the netlist, the paths
-  and the environment, so one run in some hundreds aborted.
+  transistors alone. valgrind was run on ``func_typ`` only, but every channel
+  deck has the same bridges at ``maxord=1``, so each is expected to carry the
+  overrun since the configuration moved to gear of order 1. Whether a run
+  aborts depends on what glibc placed after the block, which changes with the
+  netlist, the paths and the environment, so one run in some hundreds aborted.
 - Tried: gear of order 2 and damped trapezoidal integration (``xmu=0.4``)
   both stalled with "timestep too small" at the edge stages' transitions again,
   in ``func_typ``, ``mark`` and ``dir_slow`` (see "Transient stalls at the edge
