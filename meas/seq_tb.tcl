@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] wave.tcl]
 namespace eval seq {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # Top, sources and log of each run
+    # Top and sources of each run
     variable runs {
         seq_tb {
             top ue_seq_tb
