@@ -30,6 +30,7 @@ module ue_seq #(
   logic [1:0]       sync;
   logic             awake;
   logic [WIDTH-1:0] count;
+  logic             rst_pr_q, en_det_q, valid_q;
 
   // Power-down release synchroniser
   always_ff @(posedge clk or posedge pd) begin
@@ -42,17 +43,24 @@ module ue_seq #(
   // Wake-up sequence
   always_ff @(posedge clk or posedge pd) begin
     if (pd) begin
-      count  <= '0;
-      rst_pr <= 1'b0;
-      en_det <= 1'b0;
-      valid  <= 1'b0;
-    end else if (awake && !valid) begin
-      count  <= count + 1'b1;
-      rst_pr <= count < WIDTH'(RELEASE_AT);
-      if (count == WIDTH'(ENABLE_AT))  en_det <= 1'b1;
-      if (count == WIDTH'(VALID_AT))   valid  <= 1'b1;
+      count    <= '0;
+      rst_pr_q <= 1'b0;
+      en_det_q <= 1'b0;
+      valid_q  <= 1'b0;
+    end else if (awake && !valid_q) begin
+      count    <= count + 1'b1;
+      rst_pr_q <= count < WIDTH'(RELEASE_AT);
+      if (count == WIDTH'(ENABLE_AT))  en_det_q <= 1'b1;
+      if (count == WIDTH'(VALID_AT))   valid_q  <= 1'b1;
     end
   end
+
+  // The outputs are also held off by PD's level. A PD that is high from time
+  // zero gives the asynchronous reset no edge in simulation, and with the clock
+  // stopped the flops would stay unknown.
+  assign rst_pr = rst_pr_q & ~pd;
+  assign en_det = en_det_q & ~pd;
+  assign valid  = valid_q & ~pd;
 
   // Gated motion outputs
   assign mot_r = valid & mr;
