@@ -12,7 +12,7 @@ CROSSED := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_cap_bcs,ff_cap_wcs
 # when glibc maps blocks of 32 KiB and up on their own (doc/failures.md)
 export MALLOC_MMAP_THRESHOLD_ := 32768
 
-.PHONY: all rtl test clean blocks crossed core_block $(BLOCKS) $(CHANNEL)
+.PHONY: all rtl test clean blocks crossed core_block flow $(BLOCKS) $(CHANNEL)
 
 all: rtl layout
 
@@ -45,6 +45,10 @@ core_block: rtl layout
 
 clean:
 	rm -rf $(RTL_BUILD) build/test build/layout
+
+# Sequencer through OpenROAD-flow-scripts on ihp-sg13g2, in build/seq_flow
+flow:
+	tclsh flow/seq_flow.tcl
 
 # Drawn core, from the kit's device generators in Magic, and its picture
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
