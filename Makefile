@@ -12,7 +12,7 @@ CROSSED := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_cap_bcs,ff_cap_wcs
 # when glibc maps blocks of 32 KiB and up on their own (doc/failures.md)
 export MALLOC_MMAP_THRESHOLD_ := 32768
 
-.PHONY: all rtl test clean blocks crossed core_block flow $(BLOCKS) $(CHANNEL)
+.PHONY: all rtl test clean blocks crossed core_block flow seq_tb $(BLOCKS) $(CHANNEL)
 
 all: rtl layout
 
@@ -45,6 +45,10 @@ core_block: rtl layout
 
 clean:
 	rm -rf $(RTL_BUILD) build/test build/layout
+
+# Sequencer's testbench and reset test in Icarus
+seq_tb:
+	signoff sim $(CONFIG) seq_tb --out build/signoff/seq_tb
 
 # Sequencer through OpenROAD-flow-scripts on ihp-sg13g2, in build/seq_flow
 flow:

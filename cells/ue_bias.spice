@@ -6,10 +6,10 @@ XMpdp PDB PD VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.06p ad=0.06p ps=1.1u pd=1.
 XMpdn PDB PD VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u $ short L leaks least (halo)
 
 * IREF diode, the VBP reference
-* In PD the header opens the IREF branch and the line is cut from the diode, so
-* the host's sink pulls IREF low while VBP goes to VDDA.
-XMhead VDDR PD VDDA VDDA sg13_lv_pmos w=2u l=0.5u as=0.8p ad=0.8p ps=4.8u pd=4.8u    $ 10 nA at a few mV
-XMref IREF IREF VDDR VDDA sg13_lv_pmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u     $ unit pMOS, 10 nA
+* The diode keeps carrying the host's 10 nA in PD, so the pin and its 10 pF stay at
+* their level. Opened, the branch let the sink pull the pin below VSSA, and at release
+* VBP fell with it and every pMOS mirror ran far over its current for microseconds.
+XMref IREF IREF VDDA VDDA sg13_lv_pmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u     $ unit pMOS, 10 nA
 XMpass VBP PD IREF VDDA sg13_lv_pmos w=0.5u l=0.5u as=0.2p ad=0.2p ps=1.8u pd=1.8u  $ gate line only, no DC current
 XMvbp_pd VBP PDB VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 

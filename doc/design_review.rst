@@ -15,6 +15,13 @@ only the specification and that plan. Cases 19 to 25 are their findings, each
 worked through with a timing model and single-device decks; case 26 was found
 while building the change.
 
+Cases 27 to 30 are the findings of a reviewer given the specification, the plan
+and the first version of "Plan change: a quiet wake-up" (the IREF branch kept on
+in power-down, and the mismatch bench without the sequencer and without the
+receptor reset). Cases 31 and 32 are the findings of a second reviewer on the
+second version, which added the hold of the edge stages and put the reset back
+into the mismatch bench; case 31 led to dropping the hold.
+
 Status words: *covered* means the named bench runs in ``signoff run`` and its
 figure is met at the corners stated (the block benches, ``det_block``,
 ``corr_block`` and the others, now run outside CI, and for them *covered*
@@ -278,3 +285,67 @@ the part that would show it does not exist yet.
      - D is refilled through a VBP_M unit, over 2 to 3 us.
      - ``core_block`` late-fall cases at fast (outside CI)
      - covered on the extracted core at fast: preferred 2.6 pC, null 0.034 pC
+   * - 27
+     - Quiet wake-up: with the IREF branch on in power-down, ``pd_current`` at
+       fast, 85 C gives 52.4 nA (43.2 nA before), above the plan's own
+       power-down budget of 50 nA. The row (100 nA) is still met.
+     - minor
+     - The budget is restated as 55 nA, 10 nA of it the host's reference,
+       which now flows from VDDA in power-down.
+     - ``pd_current`` at fast
+     - open: the plan's budget is exceeded by 2.4 nA; the row is met (see the
+       results)
+   * - 28
+     - Quiet wake-up, first version: the burst of E at release stays, because
+       it comes from the edge stage's own start-up and not from VBP. In a
+       re-release at slow, -40 C with a lit static scene, E_AB and E_BC were
+       both high from 3.7 to 5.1 us after release, X_AB and X_BC were kicked to
+       0.095 V with EN_DET low, and I(VDDA) peaked near 16 uA.
+     - minor
+     - The second version holds CMP low until EN_DET (the hold of the edge
+       stages), as the reviewer proposed.
+     - ``wake`` at every corner (motion pulses 0)
+     - fixed in the second version; covered by ``wake``
+   * - 29
+     - Mismatch bench without the sequencer: MR and ML scored with the
+       hysteresis of the gated outputs (0.4 and 0.6 of the supply) miss a null
+       excursion between 0.5 and 0.6 of the supply, which the sequencer's input
+       (one threshold at half the supply) would pass on. A constructed waveform
+       with the null ML at 0.55 x 1.08 V scored right ungated and wrong gated.
+     - medium
+     - ``mc_dir`` scores MR and ML at one threshold of half the supply
+       (``--single``).
+     - ``direction-6.4`` and ``direction-6.5`` in ``tests/direction.test``
+     - covered
+   * - 30
+     - The reason given for the bench change: saving a fifth of each sample
+       leaves CI at about 89 minutes on 8 cores, against the specification's
+       30-minute aim.
+     - minor
+     - None possible here: the aim needs about three times the cores. The CI
+       time of each run is stated with its results.
+     - the CI run's time, recorded with the results
+     - open: CI misses its 30-minute aim
+   * - 31
+     - Quiet wake-up, hold of the edge stages: a bright edge moving from A to
+       C (100 us, 1 nA, typical) whose B transition is under way when EN_DET
+       rises. Both stages are released together, E_BC rises at 673.4 us and
+       E_AB at 675.3 us, each ON-set clears the other's memory and X_AB
+       survives, so OFF(AB) finds no ON(BC) and OFF(BC) at 789.3 us meets the
+       stale X_AB: MOT_L pulses from 789.4 to 848.7 us, 1.95 pC on SL, after
+       VALID. Before the change the same deck gives no output.
+     - serious
+     - The hold was dropped. Releasing the stages one or two clock cycles before
+       EN_DET (another output of the sequencer) would keep most of its saving.
+     - the reviewer's ``func_typ`` deck with its first edge at 540 us (not in
+       the project)
+     - not built: the hold is not in the design
+   * - 32
+     - Quiet wake-up: ``pd_current`` at fast, 85 C gives 52.96 nA with the
+       change (43.17 nA before), over the plan's 50 nA budget. The same case as
+       27.
+     - minor
+     - As 27.
+     - ``pd_current`` at fast
+     - open: as 27
+

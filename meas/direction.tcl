@@ -40,16 +40,23 @@ proc read_edges {path} {
 wave::main direction.tcl {
     set options [wave::options $argv {
         --data chan.dat --edges edges.dat --vddd "" --correct correct --null null_ratio --until ""
-    } {--all}]
+        --right v(mot_r) --left v(mot_l)
+    } {--all --single}]
     lassign [wave::levels [wave::supply $options]] low middle high
+
+    # One threshold at half the supply, as the sequencer's input sees MR and ML
+    if {[dict get $options --single]} {
+        set low $middle
+        set high $middle
+    }
 
     set data [wave::load [wave::path [dict get $options --data]]]
     set edges [read_edges [wave::path [dict get $options --edges]]]
     set t [wave::column $data time]
     set current(R) [wave::column $data i(vsr)]
     set current(L) [wave::column $data i(vsl)]
-    set motion(R) [wave::column $data v(mot_r)]
-    set motion(L) [wave::column $data v(mot_l)]
+    set motion(R) [wave::column $data [dict get $options --right]]
+    set motion(L) [wave::column $data [dict get $options --left]]
 
     # Score each edge over its window, up to the next edge's start
     set correct 0

@@ -159,4 +159,24 @@ test direction-5.4 {--until past the end of the data fails} -body {
     direction dir_two.dat dir_two.edges --until 3e-3
 } -match glob -result {failed: direction.tcl: --until must lie after the last edge *}
 
+test direction-6.1 {the ungated outputs MR and ML score as the gated ones do} -body {
+    direction dir_two_ungated.dat dir_two.edges --right v(mr) --left v(ml) --single
+} -result {correct 2 null_ratio 0.08}
+
+test direction-6.2 {MR and ML given the other way round score both edges wrong} -body {
+    direction dir_two_ungated.dat dir_two.edges --right v(ml) --left v(mr) --single
+} -result {correct 0 null_ratio 0.08}
+
+test direction-6.3 {gated columns asked of a file that holds only MR and ML fail} -body {
+    direction dir_two_ungated.dat dir_two.edges
+} -match glob -result {failed: direction.tcl: no column v(mot_r) *}
+
+test direction-6.4 {a null output at 0.55 of the supply is a pulse at one threshold} -body {
+    direction dir_null_half.dat dir_two.edges --right v(mr) --left v(ml) --single
+} -result {correct 1 null_ratio 0.08}
+
+test direction-6.5 {the same output is no pulse with the hysteresis of the gated outputs} -body {
+    direction dir_null_half.dat dir_two.edges --right v(mr) --left v(ml)
+} -result {correct 2 null_ratio 0.08}
+
 cleanupTests

@@ -315,6 +315,37 @@ are from schematic simulation unless an entry says otherwise.
   c6bddf5, VBN_OFF at 3.5 nA) took 115 minutes, its planted fault's rerun 613 s
   of it, with two single-thread block benches beside it for about 20 minutes.
 
+## CI over its limit on the landing machine
+
+- Failed: the landing's CI of commit b3823b2 did not finish within its 7200 s.
+  Run E of the same design took 6875 s here, and the landing machine has run
+  about a tenth slower than this one.
+- Cause: each channel bench spent about a third of its CPU time in the
+  wake-up. At PD's release the IREF pin, pulled below VSSA in power-down, took
+  VBP down with it, every pMOS mirror ran far over its current, VBN overshot and
+  both edge stages raised E for a few microseconds, and the reset's assertion and
+  release fired them again. Each E transition fires the detectors' pulse
+  generators, and each burst cost thousands of time points: a mismatch sample
+  took 41,500 Newton iterations in its first 0.25 ms, of 154,000 in all.
+- Fix: "Plan change: a quiet wake-up" (in this folder). The IREF branch stays
+  on in power-down, which cut a mismatch sample's wake-up (release to 0.79 ms)
+  to 36,000 Newton iterations, and ``mc_dir`` runs without the sequencer and its
+  clock, with trtol=1 set for every deck. Holding the edge stages off until
+  EN_DET cut the wake-up to 24,000 iterations, but the review showed a wrong
+  direction for an edge that crosses B as EN_DET rises, so it was dropped.
+- On the way: the mismatch bench without the sequencer, and a bench that
+  starts awake from its operating point, first stalled ("timestep too small",
+  node iref) in 7 of 8 samples and in every case, at the first slow crossing
+  of an edge stage's CMP. Without XSPICE bridges ngspice keeps trtol at 7 (see
+  "A looser truncation tolerance in the channel decks"), so these decks took the
+  step that the channel decks, with their bridges at trtol 1, never take. With
+  trtol=1 both ran through (the bench without the sequencer in 4 of 4 samples
+  with the hold, and the awake deck with a stack charge of 3.26626 pC against
+  3.26637 pC in the same sample's channel deck).
+- Also tried: a looser chgtol (3e-14 C) halved the time and halved a sample's
+  stack charge (1.63 against 3.27 pC), so it was not used; 3e-15 C gave
+  3.266 pC, within 0.01 % of the setting used.
+
 ## A heap overrun in ngspice with logic bridges and backward Euler
 
 - Failed: after ``VBN_OFF`` was raised, ``func_typ`` at typical aborted about
