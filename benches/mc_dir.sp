@@ -1,14 +1,31 @@
 Umbraedge mc_dir: four 40 % edges, 100 us transit, 100 pA, one mismatch sample
 .param vddd=1.2
-* RST_PR and EN_DET come from the host at the times at which ue_seq drives them after a
-* release at 50 us (clock edges 3, 13 and 63 of the 100 kHz clock). The sequencer
-* and its clock are left out to save CPU time; the other channel benches run them.
-.param t_release=50u t_reset=72.5u t_settle=172.5u t_enable=672.5u transit=100u
-.param te1=0.8m te2=1.4m te3=2.0m te4=2.6m t_stop=3.2m
+.param transit=100u
+.param te1=0.3m te2=0.9m te3=1.5m te4=2.1m t_stop=2.7m
 
 .include ../cells/ue_channel.spice
 .include lib/bench.spice
-.include lib/host_rig.spice
+
+* The channel starts awake, from its operating point: PD and RST_PR low and EN_DET
+* high from the host's logic through 1 kOhm. The wake-up and the sequencer are left
+* out to save CPU time; the wake bench and the other channel benches run them.
+Vdda vdda 0 {vdd}
+Xhost iref 0 ue_host_iref iref=10n
+Vlow low 0 0
+Vhigh high 0 {vddd}
+Rpd low pd 1k
+Rrst low rst_pr 1k
+Ren high en_det 1k
+
+Xch vdda 0 pd iref pha phb phc rst_pr en_det mr ml sr sl ue_channel
+
+* stack charge returns to ground through the ammeters
+Vsr sr 0 0
+Vsl sl 0 0
+
+* sequencer's input pins on MR and ML
+Cmr mr 0 5f
+Cml ml 0 5f
 
 Xscene pha phb phc 0 ue_scene4 ibg=100p con=0.4 transit={transit} te1={te1} te2={te2} te3={te3} te4={te4}
 

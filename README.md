@@ -58,7 +58,7 @@ RST_PR, EN, EN_DET, PD, MR and ML are active high; M_R and M_L rest high.
 | ue_offdet | VDDA VSSA EB Y VBN_OFF EN VBP_M | OFF-set pulse: the same on EB |
 | ue_corr | VDDA VSSA X Y M S MR VBP_M EN | ratioed pull-up I_R on M, nMOS stack gated by X and Y returning to S, squaring inverter to MR |
 | ue_core | E_AB EB_AB E_BC EB_BC M_R M_L MR ML SR SL EN VBN_ON VBN_OFF VBP_M VDDA VSSA | two ON and two OFF detectors and the two correlation cells |
-| ue_bias | VDDA VSSA IREF PD VBN VBP VBN_ON VBN_OFF VBP_M | bias lines from IREF (10 nA sunk by the host), off in power-down |
+| ue_bias | VDDA VSSA IREF PD VBN VBP VBN_ON VBN_OFF VBP_M | bias lines from IREF (10 nA sunk by the host), off in power-down; the IREF diode keeps the host's current, so the pin stays at its level |
 | ue_seq (`rtl/ue_seq.sv`) | clk pd mr ml, rst_pr en_det valid mot_r mot_l | wake-up counter and output gating, on the logic supply |
 
 Every bias line is the gate of a diode-connected reference device, and a block
@@ -84,10 +84,16 @@ to the bright side, so that each settles upward after a dark power-down, which a
 logarithmic receptor does quickly. MOT_R and MOT_L are MR and ML gated by VALID.
 The host may stop the clock once VALID is high: the sequencer keeps its state,
 and the gating of MOT_R and MOT_L does not use the clock. The channel benches
-stop it after 80 cycles to save simulation time.
+stop it after 80 cycles to save simulation time. The mismatch bench `mc_dir`
+runs without the sequencer: the bench drives RST_PR and EN_DET at the
+sequencer's times and scores MR and ML at half the logic supply, as the
+sequencer's input sees them.
 
 The host sinks IREF (10 nA) and decouples the pin with 10 pF to VSSA; the
-benches model it so, with 10 GOhm of leakage.
+benches model it so, with 10 GOhm of leakage. The IREF diode keeps carrying the
+host's current in power-down, so the pin stays at its operating level and the
+bias lines come up from it at release without a kick ("Plan change: a quiet
+wake-up", in `doc/`). The 10 nA then counts in the power-down current.
 
 A pulse on MR means an edge moving from A to C, a pulse on ML one moving from C
 to A. The charge that the correlation stack sinks during the pulse leaves by SR
@@ -186,6 +192,7 @@ decks. The benches stop the clock once VALID is up.
 
 The machine needs ngspice 45 with its Icarus co-simulation libraries, Icarus
 Verilog, Tcl 8.6 with tcllib, GNU make, Magic, the IHP SG13G2 kit under `$PDK_ROOT`,
+OpenROAD-flow-scripts under `$FLOW_HOME` with `openroad`, `yosys` and `klayout`,
 and `signoff`, the sign-off command, which this project needs and does not
 contain. `.ci/run` installs the Debian packages that are missing and checks for
 the rest.
@@ -206,6 +213,10 @@ Run the tests of the measurements and the sequencer (the last line reads
 
     make test
 
+`make seq_tb` runs the sequencer's self-checking testbench and reset test in
+Icarus, and `make flow` takes the sequencer through OpenROAD-flow-scripts on
+ihp-sg13g2 (`doc/seq_flow.md`).
+
 `make edge_block CORNER=slow` and the like run one block bench at one corner;
 the block benches are not part of CI.
 `make layout` draws the core into `build/layout/` and `make layout_picture`
@@ -223,10 +234,11 @@ reason, in `signoff/pending`.
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `cells/wires/` holds the estimated wire loads of the blocks not drawn yet |
 | `layout/` | the core's Magic script and the generator of its picture |
-| `rtl/` | `ue_seq` and its wrapper for `d_cosim` |
-| `benches/` | channel benches; `benches/blocks/` the block benches; `benches/lib/` the photodiode model, scenes, host pins, the sequencer's harness and the four-edge run |
-| `meas/` | Tcl post scripts that turn a bench's waveforms into figures |
+| `rtl/` | `ue_seq` and its wrapper for `d_cosim`; `rtl/tb/` its testbench, reset test and behavioural channel |
+| `flow/` | the sequencer's OpenROAD flow: configuration, constraints and the script that runs it |
+| `benches/` | channel benches; `benches/blocks/` the block benches; `benches/lib/` the photodiode model, scenes, host pins, the sequencer's harness, the host rig without the sequencer and the four-edge run |
+| `meas/` | Tcl post scripts that turn a bench's waveforms into figures, and the runner of the sequencer's testbench |
 | `tests/` | tcltest suites; `tests/cases/` their inputs; `tests/faults/` the planted faults |
 | `signoff/` | the configurations (the channel, and the drawn core alone), the locked limits and the list of open items |
 | `offline/` | the configuration of the runs outside CI |
-| `doc/` | design review, the plan change for the inhibit, block bench figures, design failures, the layout picture |
+| `doc/` | design review, the plan changes (the inhibit, the quiet wake-up), block bench figures, the sequencer's flow, design failures, the layout picture |
