@@ -20,7 +20,9 @@ and the first version of "Plan change: a quiet wake-up" (the IREF branch kept on
 in power-down, and the mismatch bench without the sequencer and without the
 receptor reset). Cases 31 and 32 are the findings of a second reviewer on the
 second version, which added the hold of the edge stages and put the reset back
-into the mismatch bench; case 31 led to dropping the hold.
+into the mismatch bench; case 31 led to dropping the hold. The mismatch bench then
+changed once more, to start awake from the channel's operating point; that last
+version was not given to a reviewer.
 
 Status words: *covered* means the named bench runs in ``signoff run`` and its
 figure is met at the corners stated (the block benches, ``det_block``,

@@ -85,9 +85,9 @@ logarithmic receptor does quickly. MOT_R and MOT_L are MR and ML gated by VALID.
 The host may stop the clock once VALID is high: the sequencer keeps its state,
 and the gating of MOT_R and MOT_L does not use the clock. The channel benches
 stop it after 80 cycles to save simulation time. The mismatch bench `mc_dir`
-runs without the sequencer: the bench drives RST_PR and EN_DET at the
-sequencer's times and scores MR and ML at half the logic supply, as the
-sequencer's input sees them.
+starts awake, from the channel's operating point with PD and RST_PR low and
+EN_DET high, and scores MR and ML at half the logic supply, as the sequencer's
+input sees them.
 
 The host sinks IREF (10 nA) and decouples the pin with 10 pF to VSSA; the
 benches model it so, with 10 GOhm of leakage. The IREF diode keeps carrying the
@@ -131,15 +131,15 @@ three corners. A planted missing via on one capacitor unit is caught by LVS.
 
 ## Results
 
-The figures below come from one run, E: `.ci/run` on a clean clone of commit
-c6bddf5 on 2026-12-21, with an empty HOME and CI=true, on 8 cores. Its
+The figures below come from one run, F: `.ci/run` on a clean clone of commit
+7450cf9 on 2026-12-21, with an empty HOME and CI=true, on 8 cores. Its
 `signoff run signoff/ue_core.toml` ended SIGNOFF PASS, and `signoff run
 signoff/umbraedge.toml` ended SIGNOFF OPEN: every row that is not in
-`signoff/pending` was met and its planted fault was caught; `.ci/run` exited 0.
-The core was simulated from its extraction (ue_core drawn); the receptors, edge stages
-and bias generator from the schematic with junction areas and estimated wire
-loads. Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is
-ff, 1.32 V, 85 C.
+`signoff/pending` was met and its planted faults were caught; `.ci/run` exited
+0. The core was simulated from its extraction (ue_core drawn); the receptors,
+edge stages and bias generator from the schematic with junction areas and
+estimated wire loads. Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V,
+-40 C; fast is ff, 1.32 V, 85 C.
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
@@ -149,44 +149,58 @@ ff, 1.32 V, 85 C.
 | dir_slow: null over preferred charge | at most 0.10 | 0.0003 | 0.0003 | 0.036 | met |
 | dir_fast: edges right of 4 (20 us, 1 nA) | at least 4 | 4 | 4 | 4 | met |
 | dir_fast: null over preferred charge | at most 0.10 | 0.0006 | 0.0006 | 0.0065 | met |
-| mc_dir: share of 40 samples right on all 4 edges (100 us, 100 pA) | at least 0.95 | | 1.0 (40 of 40) at -40 C and 1.0 (40 of 40) at 85 C | | met |
+| mc_dir: share of 40 samples right on all 4 edges (100 us, 100 pA) | at least 0.95 | | 1.0 (40 of 40) at -40 C and 0.95 (38 of 40) at 85 C | | met |
 | wake: power-down release to VALID (us) | at most 1000 | 672.5 | 672.5 | 672.5 | met |
 | wake: motion pulses after VALID | at most 0 | 0 | 0 | 0 | met |
-| pd_current: supply current in power-down (nA) | at most 100 | 1.9 | 0.16 | 43.2 | met |
-| active_current: supply current, valid, 1 nA (uA) | at most 1.5 | 0.441 | | | met |
+| pd_current: supply current in power-down (nA) | at most 100 | 12.0 | 10.2 | 52.4 | met |
+| active_current: supply current, valid, 1 nA (uA) | at most 1.5 | 0.440 | | | met |
 | mark: edges right of 4, two-edge mark at 2T + 100 us (20 us, 1 nA) | at least 4 | 4 (null 0.0008) | 4 (null 0.0006) | 4 (null 0.0086) | met |
-| offset_dir: edges right of 4, stages 3.5 mV apart (100 us, 100 pA) | at least 4 | | 4 | | met |
+| offset_dir: edges right of 4, stages 3.5 mV apart (100 us, 100 pA) | at least 4 | | 4 (null 0.0005) | | met |
 | c20 (stretch): edges right of 4 at 20 %, 1 nA | at least 4 | 4 | | | met |
 | c20 (stretch): edges right of 4 at 20 %, 100 pA | at least 4 | 0 | | | missed, as the review expected |
+| seq_tb: failures of the sequencer's testbench | at most 0 | 0 | | | met |
+| seq_tb: outputs unknown after reset | at most 0 | 0 | | | met |
+| seq_flow: worst setup slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 2999.3 | | | met |
+| seq_flow: worst hold slack (ns) | at least 0 | 0.094 | | | met |
+| seq_flow: violations after detailed routing | at most 0 | 0 | | | met |
 | core_pair (drawn core alone): least preferred charge (pC) | at least 1 | 1.88 | 1.39 | 2.17 | met |
 | core_pair: null over preferred charge | at most 0.1 | 0.0007 | 0.0006 | 0.019 | met |
-| model_agree, model_sweep, sequencer testbench and flow | | | | | not built |
+| model_agree, model_sweep | | | | | not in CI (`signoff/pending`) |
 
 The mark, offset_dir and core_pair rows are the project's own; every other row
 is the specification's. The rows that are missed or not built are listed, with
 their reasons, in `signoff/pending`. The block benches' figures at every corner,
 the edge stage's mismatch run and the crossed corners are in
-`doc/block_benches.md`.
+`doc/block_benches.md`. The sequencer's flow runs at the kit's Liberty corners
+(ss 1.08 V 125 C and ff 1.32 V -40 C), which the analog corners do not set
+(`doc/seq_flow.md`).
+
+`mc_dir` starts from the channel's operating point since this run. signoff
+notes that this operating point, like those of the other channel benches, was
+reached only by ngspice's fallback, so the first edge comes 0.3 ms after the
+start. Its draws changed with the bias generator's netlist (one device fewer), so its
+samples are not those of run E. At 85 C samples 8 and 12 each missed one dark
+edge: neither output pulsed and neither cell sank more than 0.0004 pC, so the
+edge was lost rather than reported the wrong way. Two misses of 40 is exactly
+the row's limit, which is the thin margin at 85 C that the plan expected
+(peak difference about 2 sigma above theta).
 
 The drawn core measures 10,020 um2 (`ue_core.area_um2`) and carries 583 fF of
 extracted wiring capacitance (`ue_core.wiring_fF`), about 94 fF of it on each of
 X_AB and X_BC and 63 fF on each of Y_AB and Y_BC. DRC (the kit's KLayout deck)
-is clean and LVS matches (run E).
+is clean and LVS matches (run F).
 
-CI misses its 30-minute aim by far: run E took 115 minutes (6875 s; the
-channel's rows 6258 s, its planted fault 613 s), against 103 minutes for run D
-of commit 33b8fbe, and CI's limit is 120, so the margin is 5 minutes on this
-machine. Two block-bench runs of one thread each (`det_block`, at nice 10) ran
-beside it for about 20 minutes. Four fifths of it is `mc_dir`, 80 runs of the
-whole channel of about 8 minutes each, eight at a time. A run has about 31,500
-time points: a third in
-the counted wake-up before the first edge (power-down release, reset pulse and
-clock), and about 5,000 around each of the four edges, where the logic
-transitions of the edge stages and detectors need steps of 0.02 to 0.5 ns. Each
-point evaluates about 300 PSP transistors. A looser truncation tolerance would
-halve the points, but the solver then diverges at the edge stages' switching
-and stalls (`doc/failures.md`), so the decks keep ngspice's setting for mixed
-decks. The benches stop the clock once VALID is up.
+CI misses its 30-minute aim by far: run F took 83 minutes (4979 s; the channel's rows
+4546 s, its planted faults 423 s), against 115 minutes (6875 s) for run E, and CI's limit is 120. The landing machine has
+run about a tenth slower than this one. `mc_dir`, 80 runs of the whole channel
+of about 5.5 minutes each, eight at a time, is about two thirds of it. A run has
+about 5,000 time points around each of its four edges, where the logic
+transitions of the edge stages and detectors need steps of 0.02 to 0.5 ns, and
+each point evaluates about 300 PSP transistors. A looser truncation tolerance
+would halve the points, but the solver then diverges at the edge stages'
+switching and stalls (`doc/failures.md`), so every deck runs at trtol=1, as
+ngspice sets it in mixed decks. The channel benches with the sequencer stop its
+clock once VALID is up, and `mc_dir` starts awake.
 
 ## Setting up
 
@@ -236,7 +250,7 @@ reason, in `signoff/pending`.
 | `layout/` | the core's Magic script and the generator of its picture |
 | `rtl/` | `ue_seq` and its wrapper for `d_cosim`; `rtl/tb/` its testbench, reset test and behavioural channel |
 | `flow/` | the sequencer's OpenROAD flow: configuration, constraints and the script that runs it |
-| `benches/` | channel benches; `benches/blocks/` the block benches; `benches/lib/` the photodiode model, scenes, host pins, the sequencer's harness, the host rig without the sequencer and the four-edge run |
+| `benches/` | channel benches; `benches/blocks/` the block benches; `benches/lib/` the photodiode model, scenes, host pins, the sequencer's harness and the four-edge run |
 | `meas/` | Tcl post scripts that turn a bench's waveforms into figures, and the runner of the sequencer's testbench |
 | `tests/` | tcltest suites; `tests/cases/` their inputs; `tests/faults/` the planted faults |
 | `signoff/` | the configurations (the channel, and the drawn core alone), the locked limits and the list of open items |

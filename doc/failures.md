@@ -329,10 +329,14 @@ are from schematic simulation unless an entry says otherwise.
   took 41,500 Newton iterations in its first 0.25 ms, of 154,000 in all.
 - Fix: "Plan change: a quiet wake-up" (in this folder). The IREF branch stays
   on in power-down, which cut a mismatch sample's wake-up (release to 0.79 ms)
-  to 36,000 Newton iterations, and ``mc_dir`` runs without the sequencer and its
-  clock, with trtol=1 set for every deck. Holding the edge stages off until
-  EN_DET cut the wake-up to 24,000 iterations, but the review showed a wrong
-  direction for an edge that crosses B as EN_DET rises, so it was dropped.
+  to 36,000 Newton iterations, and ``mc_dir`` starts awake from the channel's
+  operating point, with trtol=1 set for every deck: a sample from its operating
+  point took 104,500 Newton iterations, against 154,000 with the wake-up.
+  Holding the edge stages off until EN_DET cut the wake-up to 24,000 iterations,
+  but the review showed a wrong direction for an edge that crosses B as EN_DET
+  rises, so it was dropped. ``mc_dir`` with the release kept and RST_PR and
+  EN_DET from the bench took as long as before in a CI run (about 480 s a
+  sample at -40 C), which was stopped.
 - On the way: the mismatch bench without the sequencer, and a bench that
   starts awake from its operating point, first stalled ("timestep too small",
   node iref) in 7 of 8 samples and in every case, at the first slow crossing

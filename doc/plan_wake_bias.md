@@ -56,26 +56,27 @@ moving from A to C gave a 1.95 pC pulse on the left output after VALID, where th
 plan before gave no output. Releasing the stages a few clock cycles before EN_DET
 needs another output of the sequencer, so the hold was dropped for now.
 
-## 3. The mismatch bench runs without the sequencer
+## 3. The mismatch bench starts awake
 
-`mc_dir` (40 seeds at -40 C and 40 at 85 C, slow corner) keeps the power-down
-release and drives RST_PR and EN_DET from the host's logic supply through 1 kOhm,
-at the times at which `ue_seq` drives them after a release at 50 us: RST_PR from
-72.5 to 172.5 us and EN_DET from 672.5 us (the sequencer's clock edges 3, 13 and
-63). It does not run `ue_seq`, so it has no clock and no logic bridges. It scores
-the ungated motion outputs MR and ML, each loaded by 5 fF for the sequencer's
-input pin and its wiring, at one threshold of half the logic supply, as the
-sequencer's input sees them, together with the stack charges.
+`mc_dir` (40 seeds at -40 C and 40 at 85 C, slow corner) starts from the
+channel's operating point with PD and RST_PR low and EN_DET high, each driven
+from the host's logic supply through 1 kOhm, and applies its four edges from
+0.3 ms, 0.6 ms apart. It runs neither the power-down release nor `ue_seq`. It
+scores the ungated motion outputs MR and ML, each loaded by 5 fF for the
+sequencer's input pin and its wiring, at one threshold of half the logic supply,
+as the sequencer's input sees them, together with the stack charges.
 
 The wake-up with the sequencer and the gating stay in `func_typ`, `dir_slow`,
 `dir_fast`, `mark`, `offset_dir`, `c20`, `wake`, `pd_current` and
 `active_current`, at every corner that their rows name. No row asks for the
-sequencer under mismatch.
+wake-up or the sequencer under mismatch.
 
-Without the bridges ngspice keeps its truncation tolerance at 7, where the
+Without logic bridges ngspice keeps its truncation tolerance at 7, where the
 channel decks, with their bridges, run at 1. The configuration therefore sets
 trtol=1 for every deck.
 
-Reason: CPU time. A mismatch sample took about 8.5 minutes, and the 80 samples are
-four fifths of CI. The clock's 160 edges cost about a tenth of a sample's time
-points.
+The reviewed version of this section kept the power-down release and drove
+RST_PR and EN_DET from the bench at the sequencer's times. In the CI run of that
+version a mismatch sample took as long as before (about 480 s at -40 C), so the
+bench now starts awake. Reason: CPU time. The 80 samples are four fifths of CI,
+and a sample's wake-up was about a third of its Newton iterations.
