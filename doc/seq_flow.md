@@ -26,8 +26,8 @@ in `tests/cases/seq_flow/`.
 The script prints the worst slack of each corner and the violation counts as
 comment lines, then the three figures:
 
-    setup_slack_ns = 4999.0703
-    hold_slack_ns = 0.0926
+    setup_slack_ns = 2999.3472
+    hold_slack_ns = 0.0938
     route_violations = 0
 
 ## Flow settings
@@ -115,27 +115,26 @@ spacing or enclosure. The flow's `make lvs` fails as installed and was not run.
 
 ## Results
 
-The figures come from `signoff sim signoff/umbraedge.toml seq_flow` on a clean clone
-of commit b9ea84c on 2026-12-21, with an empty HOME, on this machine. They are
-timed on the routed layout with parasitics extracted by OpenRCX. The run gave the
-same figures as `make flow` in the same clone.
+The figures come from run F, the `.ci/run` of commit 7450cf9 on a clean clone on
+2026-12-21, with an empty HOME, on this machine. They are timed on the routed
+layout with parasitics extracted by OpenRCX. Since that commit the sequencer's
+outputs are also gated by PD's level, so PD now reaches RST_PR, EN_DET and VALID
+through a gate, and the worst setup path is PD's, bounded by half a period.
 
 | corner | Liberty | worst setup slack (ns) | worst hold slack (ns) |
 |---|---|---|---|
-| slow | ss, 1.08 V, 125 C | 4999.0703 | 0.3738 |
-| fast | ff, 1.32 V, -40 C | 4999.6431 | 0.0926 |
+| slow | ss, 1.08 V, 125 C | 2999.3472 | 0.3774 |
+| fast | ff, 1.32 V, -40 C | 2999.7395 | 0.0938 |
 
 | row | figure | limit | value | status |
 |---|---|---|---|---|
-| seq_setup | `seq_flow.setup_slack_ns` | at least 0 ns | 4999.0703 | met |
-| seq_hold | `seq_flow.hold_slack_ns` | at least 0 ns | 0.0926 | met |
+| seq_setup | `seq_flow.setup_slack_ns` | at least 0 ns | 2999.3472 | met |
+| seq_hold | `seq_flow.hold_slack_ns` | at least 0 ns | 0.0938 | met |
 | seq_route | `seq_flow.route_violations` | at most 0 | 0 | met |
 
-Detailed routing ended with 0 violations after 3 iterations, the antenna check
-found no net, and the finish report counts no slew, capacitance or fanout
-violation. The design has 64 cells (1,127 um2, 12 of them registers) on a core of
-4,411 um2 in a die of 10,819 um2. The worst hold path is `count[0]` to itself at
-fast.
-
-The flow took 105 s of wall time and 124 s of CPU time on two cores. The whole
+In run F the detailed route, the antenna check and the finish report counted no
+violation. In an earlier run, of commit b9ea84c before the PD gating, detailed
+routing ended with 0 violations after 3 iterations, and the design had 64 cells (1,127 um2, 12 of them registers) on a core of
+4,411 um2 in a die of 10,819 um2, with its worst hold path from `count[0]` to
+itself at fast. That flow took 105 s of wall time and 124 s of CPU time on two cores. The whole
 `signoff sim` took 107 s and 126 s of CPU.
