@@ -40,7 +40,7 @@ proc read_edges {path} {
 wave::main direction.tcl {
     set options [wave::options $argv {
         --data chan.dat --edges edges.dat --vddd "" --correct correct --null null_ratio --until ""
-        --right v(mot_r) --left v(mot_l)
+        --right v(mot_r) --left v(mot_l) --table ""
     } {--all --single}]
     lassign [wave::levels [wave::supply $options]] low middle high
 
@@ -70,6 +70,7 @@ wave::main direction.tcl {
         error "--until must lie after the last edge and inside the data: $until"
     }
     set ends [concat [lmap edge [lrange $edges 1 end] {lindex $edge 0}] $until]
+    set rows {}
     set number 0
     foreach edge $edges to $ends {
         incr number
@@ -83,6 +84,8 @@ wave::main direction.tcl {
         set right [expr {$pulses($preferred) > 0 && $pulses($null) == 0
                          && $charge($null) < $charge($preferred)}]
         incr correct $right
+        lappend rows [format "%d %s %s %.6g %.6g %d" $number $preferred $polarity \
+                $charge($preferred) $charge($null) $right]
         if {$charge($preferred) > 0} {
             set ratio [expr {$charge($null) / $charge($preferred)}]
             if {$worst eq "" || $ratio > $worst} {
@@ -98,6 +101,14 @@ wave::main direction.tcl {
                 pulses R %d L %d, null ratio %s, %s" $number $preferred $polarity $from $to \
                 [expr {$charge(R) * 1e12}] [expr {$charge(L) * 1e12}] $pulses(R) $pulses(L) \
                 $shown [expr {$right ? "right" : "wrong"}]]
+    }
+
+    # Each edge's charges for the model's comparisons: number, direction, polarity,
+    # preferred and null charge in C, and 1 for the right direction
+    if {[dict get $options --table] ne ""} {
+        set channel [open [wave::path [dict get $options --table]] w]
+        puts $channel [join $rows \n]
+        close $channel
     }
 
     # Figures

@@ -179,4 +179,24 @@ test direction-6.5 {the same output is no pulse with the hysteresis of the gated
     direction dir_null_half.dat dir_two.edges --right v(mr) --left v(ml)
 } -result {correct 2 null_ratio 0.08}
 
+test direction-7.1 {the edge table holds each edge's preferred and null charge in C} -body {
+    set table [file join [temporaryDirectory] edges_table.txt]
+    file delete $table
+    direction dir_two_swapped.dat dir_two.edges --table $table
+    set channel [open $table]
+    set rows [split [string trim [read $channel]] \n]
+    close $channel
+    set rows
+} -cleanup {file delete $table} -result {{1 R bright 1e-12 8e-14 1} {2 L dark 1e-12 2e-14 1}}
+
+test direction-7.2 {edges given the wrong way round are wrong in the table, with the charges swapped} -body {
+    set table [file join [temporaryDirectory] edges_table.txt]
+    file delete $table
+    direction dir_two.dat dir_two_reversed.edges --table $table
+    set channel [open $table]
+    set rows [split [string trim [read $channel]] \n]
+    close $channel
+    set rows
+} -cleanup {file delete $table} -result {{1 L bright 2e-14 1e-12 0} {2 R dark 8e-14 1e-12 0}}
+
 cleanupTests
