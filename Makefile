@@ -72,3 +72,35 @@ layout_picture: doc/ue_core_layout.png
 
 doc/ue_core_layout.png: build/layout/ue_core.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py build/layout/ue_core.gds $@
+
+# Datasheet plots, from doc/data and the sequencer's counts. gnuplot (gnuplot-nox)
+# is needed here only; neither all nor test uses it.
+SWEEP := doc/data/model_sweep_typical
+PLOTS := doc/wake_sequence.png doc/corners.png doc/model_sweep_charge.png doc/model_sweep_map.png
+
+.PHONY: datasheet_plots
+
+datasheet_plots: $(PLOTS)
+
+doc/data/wake_sequence.dat: rtl/ue_seq.sv doc/plots/wake_sequence.tcl
+	tclsh doc/plots/wake_sequence.tcl rtl/ue_seq.sv $@
+
+doc/wake_sequence.png: doc/data/wake_sequence.dat doc/plots/wake_sequence.gp
+	gnuplot -c doc/plots/wake_sequence.gp $< $@
+
+doc/corners.png: doc/data/corners_run_f.dat doc/plots/corners.gp
+	gnuplot -c doc/plots/corners.gp $< $@
+
+$(SWEEP)_charge.dat $(SWEEP)_map.dat &: $(SWEEP).csv doc/plots/model_sweep.tcl
+	tclsh doc/plots/model_sweep.tcl $< $(SWEEP)_charge.dat $(SWEEP)_map.dat
+
+doc/model_sweep_charge.png: $(SWEEP)_charge.dat doc/plots/model_sweep_charge.gp
+	gnuplot -c doc/plots/model_sweep_charge.gp $< $@
+
+doc/model_sweep_map.png: $(SWEEP)_map.dat doc/plots/model_sweep_map.gp
+	gnuplot -c doc/plots/model_sweep_map.gp $< $@
+
+# The sweep's table comes from the model's model_sweep run, which is not merged yet
+$(SWEEP).csv:
+	@echo "$@ is missing: it is the copy of model_sweep's table, with the run named on its first line" >&2
+	@exit 1

@@ -1,0 +1,276 @@
+# Umbraedge motion channel datasheet
+
+Umbraedge tells which way an edge moves across three photodiodes in a row, A, B
+and C, on IHP SG13G2 with sg13_lv devices only. It is meant for belt-slip and
+web-direction checks. Every edge that passes the three receptors gives one pulse
+on MOT_R if it moves from A to C, or on MOT_L if it moves from C to A, whether
+the edge is bright or dark. The host can power the channel down and wake it
+with a counted sequence, so the channel can be duty-cycled.
+
+Each photodiode feeds a logarithmic receptor. Two edge stages compare A with B
+and B with C, and each one is high while its two receptors differ by more than
+its threshold. At each stage an ON detector keeps a long memory of the stage's
+rise, and an OFF detector gives a short pulse when it falls. The right
+correlation cell conducts while the OFF pulse at AB overlaps the ON memory at
+BC, and the left cell does the same with BC and AB, so only the cell of the true
+direction conducts. Each ON-set also clears the other location's memory, so null
+rejection does not depend on the order in which the two stages fall back. The
+charge that a conducting cell sinks leaves by SR or SL. On the drawn core alone
+(`core_pair`, run F) it was at least 1.39 pC an edge at every corner.
+
+The macro is the analog top `ue_channel` and the wake-up sequencer `ue_seq`,
+which is synthesized from SystemVerilog. Only the detectors and correlation
+cells (`ue_core`) are drawn so far.
+
+## Pins
+
+PD, RST_PR, EN_DET, MR, ML, VALID, MOT_R and MOT_L are active high. RST_PR,
+EN_DET, MR and ML connect `ue_seq` to `ue_channel` and are not used by the host.
+
+| pin | block | direction | level | connection |
+|---|---|---|---|---|
+| VDDA | ue_channel | supply | 1.08 to 1.32 V | analog supply |
+| VSSA | ue_channel | supply | 0 V | analog ground |
+| VDDD | ue_seq | supply | equal to VDDA in every run | logic supply |
+| PHA, PHB, PHC | ue_channel | analog | receptor node | cathode of photodiode A, B or C, anode to VSSA |
+| IREF | ue_channel | analog | | the host sinks 10 nA from this pin and decouples it with 10 pF to VSSA |
+| SR, SL | ue_channel | analog | held at 0 V | return of the right and left cell's stack current, to VSSA or to a charge integrator's input |
+| PD | both | input | VDDD logic | power-down; asynchronous, clears the sequencer |
+| CLK | ue_seq | input | VDDD logic, 100 kHz | counts the wake-up |
+| RST_PR | both | ue_seq to ue_channel | VDDD logic | receptor reset |
+| EN_DET | both | ue_seq to ue_channel | VDDD logic | enables the detectors and correlation cells |
+| MR, ML | both | ue_channel to ue_seq | VDDA levels, read at VDDD/2 | ungated motion pulses |
+| VALID | ue_seq | output | VDDD logic | high once the channel reports motion |
+| MOT_R, MOT_L | ue_seq | output | VDDD logic | MR and ML gated by VALID |
+
+In the benches the host drives PD and CLK through 1 kOhm, and each sequencer
+output drives its channel input through 1 kOhm. The photodiode is modelled as
+100 fF with a dark current of 0.1 pA at 27 C that doubles every 8 C.
+
+## Operating conditions
+
+The rows of the specification are judged at three corners: typical (tt, 1.2 V,
+27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors at wcs) and fast (ff,
+1.32 V, 85 C, bcs). The mismatch row is judged at slow at -40 C and at 85 C.
+The conditions below are those that the benches ran. The channel's rows were not
+run at the crossed corners (ss or ff at the other supply or temperature).
+
+| condition | range run |
+|---|---|
+| supply VDDA, VDDD | 1.08 to 1.32 V, VDDD equal to VDDA |
+| temperature | -40 to 85 C |
+| reference | 10 nA sunk from IREF, 10 pF on the pin |
+| clock | 100 kHz |
+| background photocurrent per receptor | 100 pA (500 us and 100 us transit) to 1 nA (20 us and 100 us transit) |
+| transit between neighbouring receptors | 20 us to 500 us |
+| edge contrast | 40 %; at 20 % (typical only) the direction is right at 1 nA but not at 100 pA |
+| edges | each receptor ramps over a fifth of the transit |
+
+The host may stop the clock once VALID is high. The sequencer keeps its state,
+and the gating of MOT_R and MOT_L does not use the clock.
+
+## Wake-up
+
+While PD is high every output of `ue_seq` is low, the bias lines are off and the
+receptors' reset bus is clamped to VSSA. The host's 10 nA keeps flowing into
+IREF in power-down, so the pin stays at its level and the bias lines come up
+from it at release without a kick.
+
+After PD falls, a two-stage synchroniser passes the release to the counter. The
+counter asserts RST_PR for 10 clock cycles, which pulls every receptor to the
+bright side so that each one settles upward whatever light it had in power-down.
+The receptors then settle for 50 cycles, EN_DET rises, and VALID follows 5
+cycles later. The table counts rising clock edges after the release.
+
+| event | clock edge | at 100 kHz, first edge 2.5 us after release |
+|---|---|---|
+| RST_PR rises | 3 | 22.5 us |
+| RST_PR falls | 13 | 122.5 us |
+| EN_DET rises | 63 | 622.5 us |
+| VALID rises | 68 | 672.5 us |
+
+Release to VALID is 67 clock periods plus the time to the first rising edge,
+670 to 680 us at 100 kHz, against the row's 1 ms. The `wake` bench gave 672.5 us
+at every corner in run F, with no motion pulse after VALID.
+
+![Wake-up sequence](wake_sequence.png)
+
+The diagram is generated by `make datasheet_plots` from the cycle counts in
+`rtl/ue_seq.sv`, so it follows the RTL.
+
+## Results
+
+Every figure below comes from run F, `.ci/run` on a clean clone of commit
+7450cf9, as recorded in the Results section of the project's README. CI also
+passed on a later landing, whose figures are not given here. The source column
+says what was simulated:
+
+- channel: `ue_channel` with `ue_core` from its extraction, the receptors, edge
+  stages and bias generator from the schematic with junction areas and estimated
+  wire loads, and `ue_seq` in Icarus through ngspice's `d_cosim`. The `mc_dir`
+  bench has no sequencer and starts awake.
+- core: the extraction of `ue_core` alone, with `ue_bias` from the schematic and
+  kit inverters as edge stages.
+- RTL: `ue_seq` in Icarus.
+- routed: `ue_seq` after OpenROAD-flow-scripts, timed at the kit's Liberty
+  corners (ss 1.08 V 125 C and ff 1.32 V -40 C).
+- model: the Verilog-A model of the channel.
+
+A dash marks a corner at which the row is not judged. Transit, background and
+contrast are given with each row. The null ratio is the largest null-direction
+charge over the preferred-direction charge of the row's edges.
+
+| row | limit | typical | slow | fast | source | run | status |
+|---|---|---|---|---|---|---|---|
+| func_typ: edges right of 4 (100 us, 1 nA, 40 %) | at least 4 | 4 | - | - | channel | F | met |
+| func_typ: null ratio | at most 0.10 | 0.0005 | - | - | channel | F | met |
+| dir_slow: edges right of 4 (500 us, 100 pA, 40 %) | at least 4 | 4 | 4 | 4 | channel | F | met |
+| dir_slow: null ratio | at most 0.10 | 0.0003 | 0.0003 | 0.036 | channel | F | met |
+| dir_fast: edges right of 4 (20 us, 1 nA, 40 %) | at least 4 | 4 | 4 | 4 | channel | F | met |
+| dir_fast: null ratio | at most 0.10 | 0.0006 | 0.0006 | 0.0065 | channel | F | met |
+| mc_dir: share of 40 mismatch samples right on all 4 edges (100 us, 100 pA, 40 %) | at least 0.95 | - | 1.0 (40 of 40) at -40 C, 0.95 (38 of 40) at 85 C | - | channel | F | met |
+| wake: PD release to VALID, static scene, 100 pA (us) | at most 1000 | 672.5 | 672.5 | 672.5 | channel | F | met |
+| wake: motion pulses after VALID | at most 0 | 0 | 0 | 0 | channel | F | met |
+| pd_current: I(VDDA) in power-down, dark (nA) | at most 100 | 12.0 | 10.2 | 52.4 | channel | F | met |
+| active_current: I(VDDA), valid, 1 nA static scene (uA) | at most 1.5 | 0.440 | - | - | channel | F | met |
+| model_agree: model against transistors, preferred charge (%) | at most 15 | not run | not run | not run | model | - | open |
+| mark: edges right of 4, two-edge mark at 2T + 100 us (20 us, 1 nA, 40 %) | at least 4 | 4 (null 0.0008) | 4 (null 0.0006) | 4 (null 0.0086) | channel | F | met |
+| offset_dir: edges right of 4, stages 3.5 mV apart (100 us, 100 pA, 40 %) | at least 4 | - | 4 (null 0.0005) | - | channel | F | met |
+| c20 (stretch): edges right of 4 at 20 %, 1 nA, 100 us | at least 4 | 4 | - | - | channel | F | met |
+| c20 (stretch): edges right of 4 at 20 %, 100 pA, 100 us | at least 4 | 0 | - | - | channel | F | missed |
+| model_2ms (stretch): both directions right at 2 ms, 100 pA | at least 1 | not run | not run | not run | model | - | open |
+| seq_tb: failures of the sequencer's testbench | at most 0 | 0 | - | - | RTL | F | met |
+| seq_tb: outputs unknown after reset | at most 0 | 0 | - | - | RTL | F | met |
+| seq_flow: worst setup slack, 5 % derate (ns) | at least 0 | 2999.3 | - | - | routed | F | met |
+| seq_flow: worst hold slack, 5 % derate (ns) | at least 0 | 0.094 | - | - | routed | F | met |
+| seq_flow: violations after detailed routing | at most 0 | 0 | - | - | routed | F | met |
+| core_pair: least preferred charge (pC) | at least 1 | 1.88 | 1.39 | 2.17 | core | F | met |
+| core_pair: null ratio | at most 0.1 | 0.0007 | 0.0006 | 0.019 | core | F | met |
+
+The mark, offset_dir and core_pair rows are the project's own, and the others
+are the specification's. The seq_flow figures are listed under typical because
+the flow times its own Liberty corners. In run F the drawn core's DRC (the kit's
+KLayout deck) was clean and its LVS matched.
+
+At 85 C, samples 8 and 12 of `mc_dir` each lost one dark edge. Neither output
+pulsed and neither cell sank more than 0.0004 pC, so the edge was missed rather
+than reported the wrong way. Two misses of 40 is exactly the row's limit.
+
+## Supply current
+
+| figure | typical | slow | fast | source, run |
+|---|---|---|---|---|
+| I(VDDA) in power-down, dark (nA) | 12.0 | 10.2 | 52.4 | channel, F |
+| I(VDDA) valid, static scene of 1 nA per receptor (uA) | 0.440 | not run | not run | channel, F |
+
+Both figures include the host's 10 nA reference, which flows from VDDA through
+the IREF diode in power-down as well. At fast the power-down current is above
+the plan's budget of 50 nA at that corner, though well inside the row. The plan
+change that kept the IREF branch on restated that budget as 55 nA, 10 nA of it
+the reference. The current of `ue_seq` on VDDD was not simulated, since the
+sequencer runs in Icarus.
+
+![Power-down current and preferred charge at the three corners](corners.png)
+
+The plot shows the figures of run F from the table above and is generated by
+`make datasheet_plots` from `doc/data/corners_run_f.dat`.
+
+## Edge spacing of a narrow mark
+
+A mark (a bar or a gap) passes as two edges of opposite polarity. If the second
+edge comes too soon, it correlates with the OFF pulse that the first edge left
+at the far location, and the null cell fires. The two edges of a mark must be at
+least 2T + 100 us apart, where T is the transit between neighbouring receptors.
+For example, at a transit of 20 us a mark must be at least 140 us wide in time.
+
+This spacing is shown only at 20 us transit and 1 nA: the `mark` bench (a mark
+in each direction, 40 %) gave 4 of 4 edges right at every corner in run F, with
+null ratios of 0.0008 at typical, 0.0006 at slow and 0.0086 at fast. With slower
+receptors the receptor's settling tail adds to the spacing, and no transistor
+run has measured it. In the design review's timing model (case 23), at 500 us
+transit, edges 0.6 to 1.1 ms apart gave null charge near the preferred charge.
+That range reaches 2T + 100 us itself, so at long transits marks must be wider
+than the rule gives, by a margin that is not known yet.
+
+## Model sweep
+
+The Verilog-A model of the channel, at typical, is run over a grid of
+{{transits}} transits from 20 us to 2 ms and {{backgrounds}}
+backgrounds from 100 pA to 10 nA. At each point it runs four 40 % edges, bright
+and dark in both directions, and records each edge's preferred and null charge
+and whether the direction was reported right. The model's parameters come from
+block benches on the drawn core's extraction. The figures below are from the
+model, run {{sweep_run}}.
+
+![Preferred charge of the model against transit](model_sweep_charge.png)
+
+![Points of the sweep right in both directions and both polarities](model_sweep_map.png)
+
+The model reported all four edges right at {{points_right}} of the
+{{points}} points. At 100 pA the longest transit with all four right was
+{{longest_100p}}, and the stretch row model_2ms (2 ms, 100 pA, limit 1) reads
+{{model_2ms}}. The least preferred charge of the sweep was {{q_pref_least}} pC,
+at {{q_pref_least_transit}} and {{q_pref_least_background}}. Both plots are
+generated by `make datasheet_plots` from `doc/data/model_sweep_typical.csv`, and
+the charge plot marks with an open circle each point at which an edge was
+reported wrong or lost.
+
+The model is not yet checked against the transistors in CI (model_agree, see
+Open items), so these figures are the model's alone.
+
+## Layout
+
+![ue_core layout](ue_core_layout.png)
+
+The drawn core `ue_core` holds the two ON and two OFF detectors and both
+correlation cells. One nMOS row and one pMOS row are mirrored about the centre,
+and the memory capacitors are 60 fF units in two rows that share one centroid.
+Its bounding box is 163.30 um by 61.36 um, or 10,020 um2, read with KLayout's
+Python module from `build/layout/ue_core.gds` as `make layout` draws it (the
+layout script and cells are those of commit 7450cf9). Run F gave the same area
+(`ue_core.area_um2`) and 583 fF of extracted wiring capacitance. Every port is
+labelled on Metal3. The picture is made by `make layout_picture`.
+
+The receptors, edge stages, bias generator and sequencer are not drawn yet, so
+the area of the whole macro is not known. Their wiring loads in the simulations
+are estimates.
+
+## Open items
+
+These are the items in the project's list of open items, and the budgets that
+the results above miss or only just meet.
+
+- model_agree is not run in CI. The Verilog-A model and its benches are written
+  but not merged, because they add about 80 CPU minutes that CI's two hours do
+  not hold yet. The best figure, in separate runs on the model's branch before
+  the IREF and trtol changes, was 2.29 % at fast (1.34 % typical, 1.03 % slow),
+  against 15 %.
+- The model's parameter benches on the extracted core and its planted circuit
+  fault (the BC OFF capacitor at a quarter) come with the model and are not
+  merged either.
+- The model sweep and its stretch row model_2ms come with the model and are not
+  merged. No run of them is recorded, so the figures of the Model sweep section
+  are missing.
+- W_off' is 51.6 us at slow, 59.6 us at typical and 51.9 us at fast (the
+  `det_block` bench on the extracted core, in the runs of the VBN_OFF change
+  that the block bench notes list), below the plan's 60 us at every corner. It
+  was shortened so that a narrow mark passes at 2T + 100 us. The preferred
+  charge stays above 1 pC and every direction row passed in run F. The W_off'
+  figures predate keeping the IREF branch on in power-down.
+- At the crossed corners W_off' is 40.7 us (ff, 85 C, 1.08 V), 41.9 us (ss with
+  bcs capacitors), 46.5 us (ff, -40 C, 1.32 V) and 59.7 us (ss, 85 C, 1.08 V),
+  and W_on' is 287 us at ff, 85 C, 1.08 V, below the plan's 60 and 300 us (`make
+  crossed`, extracted core, in the block bench notes). The channel's rows were
+  not run at these corners.
+- pd_current at fast is 52.4 nA, above the architecture's 50 nA budget, though
+  it meets the row of 100 nA. Of it, 10 nA is the host's reference.
+- mc_dir at 85 C is at its limit, 38 of 40 samples against 0.95. The margin of
+  the receptors' peak difference over the threshold is thinnest there.
+- c20 at 100 pA (stretch) is missed, 0 of 4, as the design review expected: at
+  20 % contrast the receptor difference peaks below the threshold.
+- A re-rise (chatter) of an edge stage just after it falls would fire a second
+  ON-set and give a full pulse in the wrong direction (design review, case 24).
+  The stage has about 15 % hysteresis, and ngspice's transient has no device
+  noise, so this has not been shown or excluded on transistors.
+- The narrow-mark spacing at transits above 20 us has not been simulated (see
+  Edge spacing of a narrow mark).
