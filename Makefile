@@ -120,7 +120,7 @@ doc/model_sweep_charge.png: $(SWEEP)_charge.dat doc/plots/model_sweep_charge.gp
 doc/model_sweep_map.png: $(SWEEP)_map.dat doc/plots/model_sweep_map.gp
 	gnuplot -c doc/plots/model_sweep_map.gp $< $@
 
-# The sweep's table comes from the model's model_sweep run, which is not merged yet
+# The sweep's table is recorded by make model_sweep, which takes about ten minutes
 $(SWEEP).csv:
-	@echo "$@ is missing: it is the copy of model_sweep's table, with the run named on its first line" >&2
+	@echo "$@ is missing: make model_sweep records it" >&2
 	@exit 1

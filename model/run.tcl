@@ -116,8 +116,10 @@ proc run::edges_deck {dir channel scene side} {
 }
 
 # Two edges at transit and ibg, each given spacing to clear
+# The photodiodes' first ramp, a fifth of the transit from time zero, ends before
+# the first edge.
 proc run::scene {transit ibg spacing} {
-    set start 0.3e-3
+    set start [expr {max(0.3e-3, $transit / 5 + 0.1e-3)}]
     set scene [dict create ibg $ibg transit $transit te1 $start te2 [expr {$start + $spacing}] \
             tstop [expr {$start + 2 * $spacing}] tstep [expr {$transit / 200}] \
             tmax [expr {min($transit / 100, 10e-6)}]]

@@ -51,7 +51,7 @@ module ue_channel_va(VDDA, VSSA, PD, IREF, PHA, PHB, PHC, RST_PR, EN_DET, MR, ML
 
     real c_n, vdda, pd, en, rst;
     real v_sg, c_own, d, gain_w, tau_e, tau_d, tau_clr, r_on, r_off, r_rec, w_g;
-    real rise_ab, fall_ab, rise_bc, fall_bc, k_ab, k_bc, g_x, g_y;
+    real rise_ab, fall_ab, rise_bc, fall_bc, e_ab, e_bc, k_ab, k_bc, g_x, g_y;
     real stack_r, stack_l;
 
     analog begin
@@ -77,6 +77,8 @@ module ue_channel_va(VDDA, VSSA, PD, IREF, PHA, PHB, PHC, RST_PR, EN_DET, MR, ML
 
         // edge stages: a latch on abs(V1 - V2) with thresholds theta_on and theta_off.
         // The logistic width follows the measured gain (10 to 90 % over 0.8 VDDA / gain).
+        // The latch crosses one half t_edge after its threshold, and E follows it with a
+        // sharp step, so that E is late by t_edge but switches within a few hundred ns.
         gain_w = 0.8 * vdda_ref / edge_gain / 4.39;
         tau_e = t_edge / ln(2.0);
         d = sqrt(pow(V(PHA, PHB), 2) + 1e-8);
@@ -87,13 +89,15 @@ module ue_channel_va(VDDA, VSSA, PD, IREF, PHA, PHB, PHC, RST_PR, EN_DET, MR, ML
         fall_bc = `step(theta_off - d, gain_w) + pd;
         I(s_ab) <+ c_n * (ddt(V(s_ab)) - (rise_ab * (1 - V(s_ab)) - fall_ab * V(s_ab)) / tau_e);
         I(s_bc) <+ c_n * (ddt(V(s_bc)) - (rise_bc * (1 - V(s_bc)) - fall_bc * V(s_bc)) / tau_e);
+        e_ab = `step(V(s_ab) - 0.5, 5m);
+        e_bc = `step(V(s_bc) - 0.5, 5m);
 
         // ON-set pulse: E and a copy of not E that falls over tau_d, above one half for t_k
         tau_d = t_k / ln(2.0);
-        I(d_ab) <+ c_n * (ddt(V(d_ab)) - (1 - V(s_ab) - V(d_ab)) / tau_d);
-        I(d_bc) <+ c_n * (ddt(V(d_bc)) - (1 - V(s_bc) - V(d_bc)) / tau_d);
-        k_ab = `step(V(s_ab) * V(d_ab) - 0.5, 0.03);
-        k_bc = `step(V(s_bc) * V(d_bc) - 0.5, 0.03);
+        I(d_ab) <+ c_n * (ddt(V(d_ab)) - (1 - e_ab - V(d_ab)) / tau_d);
+        I(d_bc) <+ c_n * (ddt(V(d_bc)) - (1 - e_bc - V(d_bc)) / tau_d);
+        k_ab = `step(e_ab * V(d_ab) - 0.5, 0.03);
+        k_bc = `step(e_bc * V(d_bc) - 0.5, 0.03);
 
         // ON memory: filled to x_peak by its own pulse, emptied by the other location's
         // pulse, discharged by the saturated sink so that it reaches y_th after w_on
@@ -111,11 +115,11 @@ module ue_channel_va(VDDA, VSSA, PD, IREF, PHA, PHB, PHC, RST_PR, EN_DET, MR, ML
         // the junction clamps it at y_dip and the reversed sink returns it in t_y_rec
         r_off = (y_peak - y_th) / w_off;
         r_rec = 0.9 * abs(y_dip) / t_y_rec;
-        I(y_ab) <+ c_n * (ddt(V(y_ab)) + y_peak * ddt(V(s_ab))
+        I(y_ab) <+ c_n * (ddt(V(y_ab)) + y_peak * ddt(e_ab)
                     + (r_rec + (r_off - r_rec) * `step(V(y_ab), 5m)) * tanh(V(y_ab) / 20m)
                     - 1e8 * 20m * ln(1 + limexp((y_dip - V(y_ab)) / 20m))
                     + (1 - en) * V(y_ab) / 1u);
-        I(y_bc) <+ c_n * (ddt(V(y_bc)) + y_peak * ddt(V(s_bc))
+        I(y_bc) <+ c_n * (ddt(V(y_bc)) + y_peak * ddt(e_bc)
                     + (r_rec + (r_off - r_rec) * `step(V(y_bc), 5m)) * tanh(V(y_bc) / 20m)
                     - 1e8 * 20m * ln(1 + limexp((y_dip - V(y_bc)) / 20m))
                     + (1 - en) * V(y_bc) / 1u);
