@@ -30,7 +30,8 @@ Xpr_ref vdda 0 ph_ref rst_pr eq vbn ue_pr
 Xpd_ref ph_ref 0 ue_photodiode lo={ibg} hi={ibg} i0={ibg} i5={ibg}
 
 * receptor levels through 100 kOhm
-* A steps below B at t0 and back at t2, C steps above B at t1.
+* A steps below B at t0 and back at t2, C steps above B at t1, as a bright edge
+* moves them. The 20 mV step is about three times theta_on at every corner.
 Va a_src 0 pwl(0 {vcm} {t0} {vcm} {t0 + edge} {vcm - step} {t2} {vcm - step} {t2 + edge} {vcm})
 Vb b_src 0 {vcm}
 Vc c_src 0 pwl(0 {vcm} {t1} {vcm} {t1 + edge} {vcm + step})
