@@ -129,7 +129,7 @@ proc params::receptor_edge {data marks} {
     set vb [wave::column $data v(phb)]
     set e [wave::column $data v(e_ab)]
     complete $t $marks
-    foreach name {ibg t_dark t_step t_back t_ramp t_ramp_length t_edge transit} {
+    foreach name {ibg t_dark t_step t_small t_back t_ramp t_ramp_length t_edge transit} {
         set $name [mark $marks $name]
     }
     set vdda [wave::mean $t $supply [lindex $t 0] [lindex $t end]]
@@ -141,19 +141,22 @@ proc params::receptor_edge {data marks} {
     set i2 [expr {1.4 * $ibg}]
     set v_ph [wave::mean $t $va [expr {0.5 * $t_dark}] $t_dark]
     set v_low [wave::mean $t $va [expr {$t_step - 0.1 * ($t_step - $t_dark)}] $t_step]
-    set v_high [wave::mean $t $va [expr {$t_back - 0.1 * ($t_back - $t_step)}] $t_back]
+    set v_high [wave::mean $t $va [expr {$t_small - 0.1 * ($t_small - $t_step)}] $t_small]
+    set v_small [wave::mean $t $va [expr {$t_back - 0.1 * ($t_back - $t_small)}] $t_back]
     set n_ut [expr {($v_low - $v_high) / log($i2 / $i1)}]
     if {$n_ut <= 0} {
         error "receptor A does not fall with light: [format %.4g $v_low] V at i1, [format %.4g $v_high] V at i2"
     }
 
-    # receptor time constant after the fast step from i1 to i2
-    set x [lmap v $va {expr {exp(($v - $v_high) / $n_ut) - 1}}]
-    set x0 [wave::at $t $x $t_step]
-    set fit_from [first $t $x [expr {0.8 * $x0}] fall $t_step $t_back "x at 0.8 of its start"]
-    set fit_to [first $t $x [expr {0.1 * $x0}] fall $fit_from $t_back "x at 0.1 of its start"]
+    # receptor time constant after A alone steps from i2 to i2/1.1: 1 - exp((V -
+    # V_final)/nU_T) decays from 1 - 1/1.1 with tau = C nU_T / I_final
+    set i_small [expr {$i2 / 1.1}]
+    set x [lmap v $va {expr {1 - exp(($v - $v_small) / $n_ut)}}]
+    set x0 [wave::at $t $x [expr {$t_small + 1e-6}]]
+    set fit_from [first $t $x [expr {0.8 * $x0}] fall $t_small $t_back "x at 0.8 of its start"]
+    set fit_to [first $t $x [expr {0.2 * $x0}] fall $fit_from $t_back "x at 0.2 of its start"]
     set tau [decay_time $t $x $fit_from $fit_to]
-    set c_ph [expr {$tau * $i2 / $n_ut}]
+    set c_ph [expr {$tau * $i_small / $n_ut}]
 
     # thresholds on the slow ramps: A brighter than B first (VA - VB negative)
     set level [expr {0.5 * $vdda}]

@@ -9,11 +9,12 @@ proc main {} {
     set scene [run::scene 100e-6 1e-9 0.6e-3]
 
     # Parameter benches and the transistor channel side by side
+    # The pipe is opened for writing, because its output goes to a file; closing it
+    # waits for the benches and raises their failure.
     set params_pipe [open [list |tclsh [file join $run::root model params.tcl] \
-            --out [file join $dir params] --ibg 1n > [file join $dir params params.log] 2>@1] r]
+            --out [file join $dir params] --ibg 1n > [file join $dir params params.log] 2>@1] w]
     set transistors [run::four_edges [file join $dir transistors] run::transistor_dut $scene]
 
-    read $params_pipe
     if {[catch {close $params_pipe}]} {
         error "parameter benches failed, see [file join $dir params params.log]"
     }

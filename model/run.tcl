@@ -115,9 +115,8 @@ proc run::edges_deck {dir channel scene side} {
     close $edges
 }
 
-# Two edges at transit and ibg, each given spacing to clear
-# The photodiodes' first ramp, a fifth of the transit from time zero, ends before
-# the first edge.
+# Two edges at transit and ibg, each given spacing to clear. The photodiodes'
+# first ramp, a fifth of the transit from time zero, ends before the first edge.
 proc run::scene {transit ibg spacing} {
     set start [expr {max(0.3e-3, $transit / 5 + 0.1e-3)}]
     set scene [dict create ibg $ibg transit $transit te1 $start te2 [expr {$start + $spacing}] \

@@ -57,7 +57,7 @@ Xwires pha phb phc eq e_ab eb_ab e_bc eb_bc vbn vbp vbn_on vbn_off vbp_m rst_pr 
 
 * Steps of at most 0.1 us, as in det_block: with ue_bias and a firing core cell
 * the run at slow stalled with 0.25 us.
-.tran 0.2u {t_stop} 0 0.1u
+.tran 0.2u {t_stop} 0 1u
 .csparam t0={t0}
 .csparam t1={t1}
 .csparam t2={t2}

@@ -37,7 +37,8 @@ proc params_waves::write_marks {path marks} {
     close $channel
 }
 
-# Receptor and edge stage: A alone moves, B sits at v_ph. Options change the
+# Receptor and edge stage: A alone moves, B sits at v_ph. A steps to i2 at
+# t_step and alone by 10 % down at t_small, each with its exact decay. Options change the
 # known figures or break one feature of the waveform.
 proc params_waves::receptor_edge {folder args} {
     set o [dict merge {
@@ -46,7 +47,7 @@ proc params_waves::receptor_edge {folder args} {
         swap_ramps 0 edge_never 0 invert_e 0 stop_early 0
     } $args]
     dict with o {}
-    set marks [dict create ibg $ibg t_dark 100e-6 t_step 400e-6 t_back 700e-6 t_ramp 1000e-6 \
+    set marks [dict create ibg $ibg t_dark 100e-6 t_step 400e-6 t_small 550e-6 t_back 700e-6 t_ramp 1000e-6 \
         t_ramp_length 300e-6 t_low 2300e-6 t_edge 2600e-6 transit 100e-6 t_stop 2900e-6]
     dict with marks {}
 
@@ -55,6 +56,8 @@ proc params_waves::receptor_edge {folder args} {
     set v_high [expr {$v_ph - $n_ut * log(1.4)}]
     set v_low [expr {$v_high + $n_ut * log($i2 / $i1)}]
     set tau [expr {$c_ph * $n_ut / $i2}]
+    set v_small [expr {$v_high + $n_ut * log(1.1)}]
+    set tau_small [expr {$c_ph * $n_ut * 1.1 / $i2}]
     set swing 16e-3
     set rate [expr {$swing / $t_ramp_length}]
 
@@ -65,7 +68,7 @@ proc params_waves::receptor_edge {folder args} {
     set r2 [expr {$r1 + $t_ramp_length}]
     set r3 [expr {$r2 + $t_ramp_length}]
     set r4 [expr {$r3 + $t_ramp_length}]
-    set ramps [list $t_back $v_high [expr {$t_back + 20e-6}] $v_ph $r0 $v_ph $r1 [expr {$v_ph - $swing}] $r2 $v_ph \
+    set ramps [list $t_back $v_small [expr {$t_back + 20e-6}] $v_ph $r0 $v_ph $r1 [expr {$v_ph - $swing}] $r2 $v_ph \
         $r3 [expr {$v_ph + $swing}] $r4 $v_ph $t_edge $v_ph [expr {$t_edge + 20e-6}] [expr {$v_ph - 0.03}]]
 
     # E: rising through 10 .. 90 % over the span that sets the gain, centred on theta;
@@ -102,7 +105,10 @@ proc params_waves::receptor_edge {folder args} {
 
     set rows {}
     foreach time $times {
-        if {$time > $t_step && $time <= $t_back} {
+        if {$time > $t_small && $time <= $t_back} {
+            set x0 [expr {1 - 1 / 1.1}]
+            set va [expr {$v_small + $n_ut * log(1 - $x0 * exp(-($time - $t_small) / $tau_small))}]
+        } elseif {$time > $t_step && $time <= $t_small} {
             set x0 [expr {$i2 / $i1 - 1}]
             set va [expr {$v_high + $n_ut * log(1 + $x0 * exp(-($time - $t_step) / $tau))}]
         } elseif {$time <= $t_step} {

@@ -165,10 +165,13 @@ estimated wire loads. Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V,
 | seq_flow: violations after detailed routing | at most 0 | 0 | | | met |
 | core_pair (drawn core alone): least preferred charge (pC) | at least 1 | 1.88 | 1.39 | 2.17 | met |
 | core_pair: null over preferred charge | at most 0.1 | 0.0007 | 0.0006 | 0.019 | met |
-| model_agree, model_sweep | | | | | not in CI (`signoff/pending`) |
+| model_agree: model against transistors, preferred charge (%), run M | at most 15 | 1.73 | 1.87 | 0.42 | met |
+| model_2ms (stretch): model, all four edges right at 2 ms, 100 pA, run M | at least 1 | 1 | | | met |
 
-The mark, offset_dir and core_pair rows are the project's own; every other row
-is the specification's. The rows that are missed or not built are listed, with
+The two model rows come from run M (`signoff sim` of model_agree at each
+corner and `make model_sweep` at typical, 2026-12-21, `doc/model.md`), not from
+run F, which had no model. The mark, offset_dir and core_pair rows are the
+project's own; every other row is the specification's. The rows that are missed or not built are listed, with
 their reasons, in `signoff/pending`. The block benches' figures at every corner,
 the edge stage's mismatch run and the crossed corners are in
 `doc/block_benches.md`. The sequencer's flow runs at the kit's Liberty corners
@@ -205,7 +208,7 @@ clock once VALID is up, and `mc_dir` starts awake.
 ## Setting up
 
 The machine needs ngspice 45 with its Icarus co-simulation libraries, Icarus
-Verilog, Tcl 8.6 with tcllib, GNU make, Magic, the IHP SG13G2 kit under `$PDK_ROOT`,
+Verilog, Tcl 8.6 with tcllib, GNU make, Magic, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`,
 OpenROAD-flow-scripts under `$FLOW_HOME` with `openroad`, `yosys` and `klayout`,
 and `signoff`, the sign-off command, which this project needs and does not
 contain. `.ci/run` installs the Debian packages that are missing and checks for
@@ -231,6 +234,13 @@ Run the tests of the measurements and the sequencer (the last line reads
 Icarus, and `make flow` takes the sequencer through OpenROAD-flow-scripts on
 ihp-sg13g2 (`doc/seq_flow.md`).
 
+`make model` compiles the Verilog-A model of the channel with OpenVAF
+(`doc/model.md`). `make model_agree CORNER=slow` compares it with the
+transistors at one corner, and `make model_sweep` runs it over transit and
+background at typical and records the sweep in `doc/data/` for the datasheet
+(`doc/datasheet.md`). `make datasheet_plots` renews the datasheet's plots with
+gnuplot (Debian's `gnuplot-nox`, which CI does not need).
+
 `make edge_block CORNER=slow` and the like run one block bench at one corner;
 the block benches are not part of CI.
 `make layout` draws the core into `build/layout/` and `make layout_picture`
@@ -251,8 +261,9 @@ reason, in `signoff/pending`.
 | `rtl/` | `ue_seq` and its wrapper for `d_cosim`; `rtl/tb/` its testbench, reset test and behavioural channel |
 | `flow/` | the sequencer's OpenROAD flow: configuration, constraints and the script that runs it |
 | `benches/` | channel benches; `benches/blocks/` the block benches; `benches/lib/` the photodiode model, scenes, host pins, the sequencer's harness and the four-edge run |
+| `model/` | the Verilog-A model of the channel, its parameter benches (`model/blocks/`), the four-edge deck that it shares with the transistor channel, and the model_agree and model_sweep commands |
 | `meas/` | Tcl post scripts that turn a bench's waveforms into figures, and the runner of the sequencer's testbench |
 | `tests/` | tcltest suites; `tests/cases/` their inputs; `tests/faults/` the planted faults |
 | `signoff/` | the configurations (the channel, and the drawn core alone), the locked limits and the list of open items |
 | `offline/` | the configuration of the runs outside CI |
-| `doc/` | design review, the plan changes (the inhibit, the quiet wake-up), block bench figures, the sequencer's flow, design failures, the layout picture |
+| `doc/` | the datasheet and its plots (`doc/plots/` their generators, `doc/data/` the recorded data), design review, the plan changes (the inhibit, the quiet wake-up), block bench figures, the model, the sequencer's flow, design failures, the layout picture |

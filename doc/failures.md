@@ -382,3 +382,50 @@ are from schematic simulation unless an entry says otherwise.
   ngspice 45 with XSPICE bridges at ``maxord=1``, not of the design: the
   overrun is still there, and a deck whose block ends within 24 bytes of a page
   boundary would not be covered.
+
+## The model's OFF pulse short by 6 %
+
+- Failed: the first cut of the Verilog-A model gave 1.83 pC a preferred edge at
+  typical against the transistors' 1.94 pC, although the parameter bench's own
+  pulse carried 1.94 pC.
+- Cause: the model's edge stage moved E with the latch's own time constant,
+  t_edge over ln 2, about 8.5 us. The stage's measured t_edge is a delay, and
+  its output switches in about 0.1 us. With a slow EB the sink was already
+  discharging Y while the coupling lifted it, so Y peaked low and the OFF pulse
+  ended early.
+- Fix: E is a sharp step of the latch at one half, so it comes t_edge after the
+  threshold and switches within a few hundred ns. The model then gave 1.97 pC
+  against 1.94 pC at typical.
+
+## The model's sweep stopped at 2 ms
+
+- Failed: ngspice stopped with "breakpoint in the past" at the first point of
+  2 ms transit.
+- Cause: the photodiode's first ramp lasts a fifth of the transit, 400 us, and
+  ended after the first edge's start at 0.3 ms, so the PWL times went back.
+- Fix: the first edge starts at the later of 0.3 ms and a fifth of the transit
+  plus 0.1 ms.
+
+## Parameter benches as long as the channel
+
+- Failed: the first parameter benches took 5.5 to 7 CPU minutes each at every
+  corner, more than the transistor channel's four edges, and every model bench
+  runs them again.
+- Cause: the detector deck ran 3.8 ms at steps of at most 0.1 us, taken from
+  the detector bench where a run at slow had stalled. In the receptor deck every
+  transition of an edge stage cost 1,600 to 2,500 time points, and the
+  capacitance step and its return switched stage ab three times on top of the
+  threshold ramps and the edge.
+- Fix: steps of at most 1 us in the detector deck and 2 us in the receptor deck
+  (every deck now runs at trtol=1, which cured the stall), which moved the
+  parameters by under 0.2 %. Receptors B and C now take A's 40 % step with it,
+  so the stages stay low through it, and the capacitance is fitted on a 10 %
+  step of A alone, which stays inside theta. The detector deck then took 101 to
+  134 s and the receptor deck 220 to 323 s (typical, slow and fast).
+- On the way: with all three receptors stepping together, the fitted
+  capacitance fell from 479 to 367 fF at slow, because the pair's source then
+  follows its gates. An edge moves one receptor against a still neighbour, so
+  the capacitance is now taken from A's step alone (495 fF at typical, 510 fF at
+  slow). The larger 40 % step of A alone had given 466 and 479 fF, because the
+  receptor's time constant grows as it settles and that fit ran down to a tenth
+  of the start.
