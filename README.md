@@ -104,8 +104,8 @@ The two edges of a narrow mark must be far enough apart, or the trailing edge
 correlates with the OFF pulse that the leading edge left at the far location,
 and the null cell fires. The least spacing is about 2T + W_off', where T is the
 transit time between neighbouring receptors, plus the receptors' settling tail
-after the edge. W_off' is 52 us at slow and fast and 60 us at typical
-(``det_block``, on the drawn core's extraction), and the `mark` bench checks a
+after the edge. W_off' is 51 us at slow and fast and 59 us at typical (the
+model's parameter bench on the drawn core's extraction), and the `mark` bench checks a
 two-edge mark at 2T + 100 us in both directions at 20 us, 1 nA. With slow
 receptors the tail dominates: at 500 us transit, edges 0.6 to
 1.1 ms apart gave null charge near the preferred in the review's timing model.

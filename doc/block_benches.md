@@ -129,7 +129,10 @@ before the pulse's switches moved to the rails; slow 85 on the cells of commit
 
 With VBN_OFF at 3.5 nA instead of 2.5 nA (the narrow mark's fix, see
 `doc/failures.md`), `signoff sim offline/umbraedge_offline.toml det_block`
-on the drawn core's extraction gave:
+gave the figures below. The bench places the detector and correlation
+schematics with the memory nodes' wiring from the drawn core's extraction as
+lumped capacitors, not the extraction itself. The model's parameter bench
+(`doc/model.md`) measures W_off' on the extraction: 51.3, 59.3 and 51.3 us.
 
 | figure | slow | typical | fast |
 |---|---|---|---|

@@ -258,17 +258,22 @@ the results above miss or only just meet.
   dummies gave 201 % at typical, with the transistors still reporting every
   direction right).
 - W_off' is 51.6 us at slow, 59.6 us at typical and 51.9 us at fast (the
-  `det_block` bench on the extracted core, in the runs of the VBN_OFF change
-  that the block bench notes list), below the plan's 60 us at every corner. It
+  `det_block` bench, detector schematics with the extracted wiring of their
+  memory nodes), below the plan's 60 us at every corner. It
   was shortened so that a narrow mark passes at 2T + 100 us. The preferred
   charge stays above 1 pC and every direction row passed in run F. The model's
   parameter bench, with the IREF branch kept on in power-down, gave 51.3, 59.3
-  and 51.3 us (run M).
+  and 51.3 us (run M). A third attempt, VBN_OFF at 2.65 nA, met 60 us at
+  the three corners (60.04 us at fast) and the mark there, but lost the mark at
+  ss, -40 C, 1.32 V, where W_off' grew to 109 us (`doc/failures.md`), so it was
+  not taken.
 - At the crossed corners W_off' is 40.7 us (ff, 85 C, 1.08 V), 41.9 us (ss with
   bcs capacitors), 46.5 us (ff, -40 C, 1.32 V) and 59.7 us (ss, 85 C, 1.08 V),
   and W_on' is 287 us at ff, 85 C, 1.08 V, below the plan's 60 and 300 us (`make
-  crossed`, extracted core, in the block bench notes). The channel's rows were
-  not run at these corners.
+  crossed`, detector schematics with extracted memory wiring, in the block
+  bench notes). W_off' spreads 2.3 to 1 across them, against a window of about
+  60 to 80 us that the budget and the narrow mark leave, so no single line
+  current meets both. The channel's rows were not run at these corners.
 - pd_current at fast is 52.4 nA, above the architecture's 50 nA budget, though
   it meets the row of 100 nA. Of it, 10 nA is the host's reference.
 - mc_dir at 85 C is at its limit, 38 of 40 samples against 0.95. The margin of

@@ -429,3 +429,27 @@ are from schematic simulation unless an entry says otherwise.
   slow). The larger 40 % step of A alone had given 466 and 479 fF, because the
   receptor's time constant grows as it settles and that fit ran down to a tenth
   of the start.
+
+## W_off' back to the plan's 60 us (attempt 3)
+
+- Failed: with VBN_OFF at 2.65 nA (source device 0.265 um wide) ``det_block``
+  gave W_off' of 75.6 us at slow, 79.1 us at typical and 60.04 us at fast, and
+  ``mark`` gave 4 of 4 at all three (null ratios 0.039, 0.081 and 0.008). At the
+  crossed corner ss, -40 C, 1.32 V W_off' grew to 108.8 us and ``mark`` gave 2 of
+  4 (null ratio 0.166, both dark edges with a null pulse), where 3.5 nA gives 4 of
+  4 (0.0135). W_off' stayed below 60 us at ff, 85 C, 1.08 V (47.1 us) and ff,
+  -40 C, 1.32 V (52.6 us), and W_on' at 287 us at ff, 85 C, 1.08 V.
+- Cause: W_off' goes as the inverse of the OFF sink's own current, not of the
+  line current. At fast the sink's floor current weakens the line's hold on it
+  (W_off' about the 0.5 power of the line current, against 1.4 at slow). The
+  budget at fast needs 2.65 nA or less, and the mark at typical needs W_off' of
+  about 80 us or less (its null charge grows by about 0.03 pC a microsecond),
+  so only 2.6 to 2.65 nA meets both at the three corners, with no margin. Across
+  the crossed corners W_off' spreads 2.3 to 1 (47 to 109 us at 2.65 nA), against
+  a window of 60 to 80 us.
+- Not taken: VBN_OFF stays at 3.5 nA. Meeting the budget and the mark at every
+  corner needs an OFF sink whose width does not follow the process and
+  temperature corner, not another line current. The figures come from
+  ``signoff sim`` of ``det_block`` (offline configuration: detector schematics
+  with the extracted wiring of their memory nodes) and ``mark`` (the extracted
+  core) at each corner, one at a time; 0.275 um gave 58.9 us at fast.
