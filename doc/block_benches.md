@@ -208,7 +208,8 @@ below come from `signoff sim` runs of that configuration on 2026-12-20: the
 receptor, edge stage and correlation cell on the cells of commit 1c8dec4 (the
 edge stage in use, with five tail units), the bias generator and the detectors
 again after VBN_OFF was raised to 3.5 nA. The detectors and correlation cell
-are simulated on the drawn core's extraction, the rest from the schematic.
+are their schematics with the memory nodes' wiring from the drawn core's
+extraction as lumped capacitors, and the rest is schematic.
 
 | bias, detectors, correlation | ss cold high | ss hot low | ff hot low | ff cold high | ss cap bcs | ff cap wcs |
 |---|---|---|---|---|---|---|
@@ -236,6 +237,11 @@ before VBN_OFF was raised). An OFF pulse needs to outlast only the gap when a
 stage falls before the far stage rises, and an ON memory only the time to the
 far OFF-set. The channel's rows were not run at crossed corners. These misses are
 listed in `signoff/pending`.
+
+With VBN_OFF at 2.65 nA (attempt 3 at the W_off' budget, not taken, see
+`doc/failures.md`), the same bench gave W_off' of 108.8, 85.0, 47.1, 52.6, 61.5
+and 72.7 us and W_on' of 3283, 1846, 287, 631, 2007 and 426 us at these six
+corners in order, and `mark` at ss, -40 C, 1.32 V gave 2 of 4.
 
 | receptor and edge stage | ss cold high | ss hot low | ff hot low | ff cold high | ss cap bcs | ff cap wcs |
 |---|---|---|---|---|---|---|
