@@ -143,7 +143,11 @@ The parameters of the same runs:
 | y_dip (V) / t_y_rec (us) | -0.876 / 0.95 | -0.887 / 0.76 | -0.792 / 1.12 |
 
 The sweep at typical gave all four edges right at 46 of 49 points, and
-model_2ms reads 1; the datasheet plots it. With the planted fault
+model_2ms reads 1; the datasheet plots it. CI's run G (`.ci/run` on commit
+f14cd75) gave the same model_agree figures, and model_2ms read 1 at typical and
+slow and 0 at fast, where W_on' is 360 us, short of the 550 us that the plan
+asks of the model at 2 ms. In run G the planted fault gave 201 % at typical,
+230 % at slow and 177 % at fast. With the planted fault
 `model_off_capacitor` (two of the BC OFF capacitor's six units drawn as
 dummies), model_agree at typical read 201 %: the transistors' left edges fell
 to 0.655 pC while the model, which takes its detectors from the AB half, stayed
