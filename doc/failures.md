@@ -453,3 +453,19 @@ are from schematic simulation unless an entry says otherwise.
   ``signoff sim`` of ``det_block`` (offline configuration: detector schematics
   with the extracted wiring of their memory nodes) and ``mark`` (the extracted
   core) at each corner, one at a time; 0.275 um gave 58.9 us at fast.
+
+## CI near its limit with the model
+
+- Failed: run G (``.ci/run`` on commit f14cd75) passed in 6738 s, 112 minutes,
+  which on the landing machine, about 7 % slower, would be close to CI's 120.
+- Cause: the model's benches add about 70 CPU minutes and come after ``mc_dir``
+  in the rows' order, so they and the narrow-mark and offset benches form a
+  tail of about 15 minutes after the last mismatch sample. A side job held two
+  of the eight cores for the run's first half hour (about 6 minutes), and every
+  transistor deck also loaded the compiled model through ``[spice] osdi``,
+  which a mismatch sample at 85 C took about 4 % longer with (386 against
+  371 s in one comparison of two samples each).
+- Fix: the configuration no longer lists the model under ``[spice] osdi``; the
+  model's commands load it into their own runs. ``pd_current`` at typical ran
+  with the new configuration and gave 11.956 nA as before. A full ``.ci/run``
+  of this state was not made; it is expected at about 103 minutes here.
