@@ -120,7 +120,7 @@ doc/model_sweep_charge.png: $(SWEEP)_charge.dat doc/plots/model_sweep_charge.gp
 doc/model_sweep_map.png: $(SWEEP)_map.dat doc/plots/model_sweep_map.gp
 	gnuplot -c doc/plots/model_sweep_map.gp $< $@
 
-# The sweep's table is recorded by make model_sweep, which takes about ten minutes
+# The sweep's table is recorded by make model_sweep, which took about seven minutes
 $(SWEEP).csv:
 	@echo "$@ is missing: make model_sweep records it" >&2
 	@exit 1

@@ -304,7 +304,7 @@ proc params::check_log {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    foreach pattern {{timestep too small} {simulation\(s\) aborted} {^\s*error\M} {singular matrix}
+    foreach pattern {{timestep too small} {simulation\(s\) aborted} {\merror\M} {singular matrix}
             {no such vector} {could not find include file} {unknown subckt}} {
         if {[regexp -nocase -line -- "^.*(?:$pattern).*$" $text line]} {
             error "[file tail $path]: $line"

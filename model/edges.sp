@@ -30,6 +30,7 @@ Xscene @PINS@ 0 ue_scene4 ibg={ibg} con=0.4 transit={transit} te1={te1} te2={te2
 .control
 save i(vsr) i(vsl) v(mr) v(ml)
 run
+rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata chan.dat v(mr) v(ml) i(vsr) i(vsl)

@@ -18,7 +18,7 @@ proc main {} {
     if {[catch {close $params_pipe}]} {
         error "parameter benches failed, see [file join $dir params params.log]"
     }
-    set params [run::read_params [file join $dir params params.txt]]
+    set params [params::marks [file join $dir params params.txt]]
     set model [run::four_edges [file join $dir model] [list run::model_dut $params] $scene]
 
     # Worst difference of the preferred charges, in percent of the transistors'

@@ -16,7 +16,7 @@ proc main {} {
             > [file join $params_dir params.log] 2>@1}]} {
         error "parameter benches failed, see [file join $params_dir params.log]"
     }
-    set params [run::read_params [file join $params_dir params.txt]]
+    set params [params::marks [file join $params_dir params.txt]]
     set vddd $::env(SIGNOFF_VDDD)
 
     # Each edge runs to its end, the ON memory runs out and the receptors settle

@@ -1,29 +1,10 @@
 # Runs of the channel, on transistors or as the Verilog-A model, on four edges
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] meas params.tcl]
+
 namespace eval run {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable osdi [file join $root build model ue_channel.osdi]
-}
-
-# Parameter file: one "name value" line each
-proc run::read_params {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-    set params {}
-    foreach line $lines {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
-            error "$path: expected <name> <value>: $line"
-        }
-        dict set params {*}$line
-    }
-    return $params
 }
 
 # ngspice start-up file of a run folder: the kit's compact models and ours
@@ -166,13 +147,8 @@ proc run::finish {dir pipe} {
     if {[catch {close $pipe} message]} {
         error "ngspice failed in $dir: [tail $dir]"
     }
-    set log [open [file join $dir run.log]]
-    set text [read $log]
-    close $log
-    foreach pattern {{timestep too small} {Error} {simulation(s) aborted} {no simulations run}} {
-        if {[string first $pattern $text] >= 0} {
-            error "ngspice in $dir: $pattern: [tail $dir]"
-        }
+    if {[catch {params::check_log [file join $dir run.log]} message]} {
+        error "ngspice in $dir: $message"
     }
     if {![file exists [file join $dir chan.dat]]} {
         error "ngspice in $dir wrote no chan.dat"
