@@ -16,8 +16,11 @@ proc simulate {} {
     file mkdir $::folder
     file copy [file join $::root tests cases seq_harness.sp] $::folder
 
+    # ngspice lowercases the path in sim_args, so the design is linked into the
+    # run folder under a lowercase name rather than named by its absolute path
+    file link -symbolic [file join $::folder ue_seq.vvp] $::vvp
     set channel [open [file join $::root benches lib ue_seq.spice]]
-    set harness [string map [list {$ROOT} $::root] [read $channel]]
+    set harness [string map {$ROOT/build/rtl/ue_seq.vvp ue_seq.vvp} [read $channel]]
     close $channel
     set channel [open [file join $::folder ue_seq.spice] w]
     puts -nonewline $channel $harness
