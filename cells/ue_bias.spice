@@ -34,8 +34,7 @@ XMoff_ref VBN_OFF VBN_OFF VSSA VSSA sg13_lv_nmos w=0.3u l=10u as=0.12p ad=0.12p 
 * VBP_M, 20 nA from two nMOS units
 * The sinks leak nA at fast, 85 C with VBN at VSSA, so a pMOS opens their branch in PD.
 XMm_sw VBP_M PD MSNK VDDA sg13_lv_pmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMm_snk1 MSNK VBN VSSA VSSA sg13_lv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMm_snk2 MSNK VBN VSSA VSSA sg13_lv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XMm_snk MSNK VBN VSSA VSSA sg13_lv_nmos w=1u l=4u m=2 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ two VBN units
 XMm_ref VBP_M VBP_M VDDA VDDA sg13_lv_pmos w=0.5u l=4u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XMvbpm_pd VBP_M PDB VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 .ends ue_bias
