@@ -20,7 +20,8 @@ Cw_vbp vbp vdda 20f
 Ven en_drive 0 pwl(0 0 20u 0 20.02u {vdd})
 Ren en_drive en 1k
 
-* edge-stage stand-ins: kit inverters fed through 10k, 1 us edges
+* edge-stage stand-ins: kit inverters fed through 10k, 1 us edges, EB's fall starved
+* as in the edge stage
 
 * right edge: E_AB high 200u .. 300u, E_BC from 302u to 402u
 * left edge: E_BC high 1200u .. 1300u, E_AB from 1302u to 1402u
@@ -32,9 +33,9 @@ Vab ab_in 0 pwl(0 {vdd} 200.5u {vdd} 201.5u 0 {200.5u+transit} 0 {201.5u+transit
 Vbc bc_in 0 pwl(0 {vdd} {202.5u+transit} {vdd} {203.5u+transit} 0 {202.5u+2*transit} 0 {203.5u+2*transit} {vdd}
 + 1200.5u {vdd} 1201.5u 0 {1200.5u+transit} 0 {1201.5u+transit} {vdd})
 Xdrv_ab vdda ab_in e_ab drive rsrc=10k
-Xdrv_abb vdda e_ab eb_ab drive rsrc=10k
+Xdrv_abb vdda e_ab eb_ab vbn drive_eb rsrc=10k
 Xdrv_bc vdda bc_in e_bc drive rsrc=10k
-Xdrv_bcb vdda e_bc eb_bc drive rsrc=10k
+Xdrv_bcb vdda e_bc eb_bc vbn drive_eb rsrc=10k
 
 Xcore e_ab eb_ab e_bc eb_bc m_r m_l mr ml sr sl en vbn_on vbn_off vbp_m vdda 0 ue_core
 
@@ -62,5 +63,11 @@ let q_pref_pc = 1e12*min(qr1, ql2)
 let q_null_pc = 1e12*max(ql1, qr2)
 let null_ratio = q_null_pc/q_pref_pc
 print q_pref_pc null_ratio q_right_pc q_left_pc q_null_pc
+
+* lowest Y, as EB falls at each ON-set
+meas tran y_ab_min min v(xcore.y_ab)
+meas tran y_bc_min min v(xcore.y_bc)
+let y_min_v = min(y_ab_min, y_bc_min)
+print y_min_v
 .endc
 .end
