@@ -12,7 +12,7 @@ CROSSED := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_cap_bcs,ff_cap_wcs
 # when glibc maps blocks of 32 KiB and up on their own (doc/failures.md)
 export MALLOC_MMAP_THRESHOLD_ := 32768
 
-.PHONY: all rtl test clean blocks crossed core_block flow seq_tb model model_agree model_sweep $(BLOCKS) $(CHANNEL)
+.PHONY: all rtl test clean blocks crossed core_block mc_fast flow seq_tb model model_agree model_sweep $(BLOCKS) $(CHANNEL)
 
 all: rtl layout model
 
@@ -43,8 +43,12 @@ crossed: rtl layout
 core_block: rtl layout
 	signoff sim $(OFFLINE) core_block --corner $(CORNER) --out build/signoff/core_block
 
+# Outside CI: mc_dir's 40 samples at ff, 1.08 V, 85 C (about 30 minutes on 8 cores)
+mc_fast: rtl layout
+	signoff sim $(OFFLINE) mc_dir --corner ff_hot_low --at temp=85 --samples 40 --out build/signoff/mc_fast
+
 clean:
-	rm -rf $(RTL_BUILD) build/test build/layout build/model
+	rm -rf build
 
 # Verilog-A model of the channel, compiled for ngspice
 MODEL_BUILD := build/model

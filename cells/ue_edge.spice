@@ -98,9 +98,9 @@ XMebn EB S2 EBS VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.06p ad=0.06p ps=1.1u
 * EB's fall is starved
 * EB drives the OFF detector's coupling capacitor, whose far plate Y rests at VSSA.
 * A fast fall pushed Y to -0.9 V and forward-biased the OFF sink's drain junction.
-* Falling over about 4 us, EB moves Y only as far as the reversed sink needs to carry
+* Falling over about 10 us, EB moves Y only as far as the reversed sink needs to carry
 * the coupled current.
-XMebstarve EBS VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 m=8 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ eight VBN units, 80 nA
+XMebstarve EBS VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 m=4 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ four VBN units, 40 nA
 
 Xwires VSSA TAIL D1 D2 N1 N2 J1 J2 CMP S1 S2 E EB ue_edge_wires
 .ends

@@ -11,7 +11,7 @@ XC1e Y EB cap_cmim w=6.28u l=6.28u
 XC1f Y EB cap_cmim w=6.28u l=6.28u
 
 * sink and clamp
-XMsink Y G VSSA VSSA sg13_lv_nmos w=0.3u l=10u as=0.12p ad=0.12p ps=1.4u pd=1.4u       $ VBN_OFF unit, 2.5 nA
+XMsink Y G VSSA VSSA sg13_lv_nmos w=0.3u l=10u as=0.12p ad=0.12p ps=1.4u pd=1.4u       $ VBN_OFF unit, 3.5 nA
 
 * sink gate: VBN_OFF while EN, else pulled up from a VBP_M unit
 * The clamp's pull-up is fed by a VBP_M unit: in power-down VBP_M sits at VDDA, so

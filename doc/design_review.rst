@@ -351,3 +351,72 @@ the part that would show it does not exist yet.
      - ``pd_current`` at fast
      - open: as 27
 
+   * - 33
+     - A channel run costs too much for the work that follows it: ``.ci/run``
+       took 93 minutes on the landing machine and 112 on a developer's, and
+       one ``mc_dir`` sample at slow, 85 C took 358 s of analysis, 87 % of it
+       loading devices, with 37,657 time points of which 46 % were rejected.
+     - serious
+     - STATUS_33_FIX
+     - ``doc/simulation_cost.md``; the CI run's time
+     - STATUS_33
+   * - 34
+     - ``mc_dir`` at slow, 85 C has no margin: samples 8 and 12 each lose a dark
+       edge because stage AB never rises (peak difference 9.66 and -10.09 mV,
+       theta 8.0 mV with a sigma of 1.19 mV, a dark margin of 2.4 sigma).
+       Any change that redraws the mismatch risks 3 misses in 40.
+     - serious
+     - STATUS_34_FIX
+     - ``edge_block`` with 40 samples (offline); ``mc_dir``
+     - STATUS_34
+   * - 35
+     - The ``mc_dir`` deck of samples 8 and 12 at ff, 85 C loses two edges in
+       each sample, at 1.32 V and at 1.08 V; no run certifies the yield at fast.
+     - medium
+     - ``make mc_fast`` runs the 40 samples at ff, 1.08 V, 85 C outside CI.
+     - ``make mc_fast`` (offline)
+     - STATUS_35
+   * - 36
+     - Y is driven below the substrate at every ON-set: as EB falls, the 360 fF
+       coupling capacitor takes Y to -0.77 to -0.97 V, the OFF sink's drain
+       junction carries microamps, and VBN_OFF and VBN_ON follow for 1 to
+       4 us.
+     - serious
+     - EB's fall in the edge stage is starved by eight VBN units (about 4 us),
+       and the reversed OFF sink carries the coupled current.
+     - ``core_pair`` prints Y's lowest value, held at -0.3 V or above by
+       ``core_pair_y_min``
+     - STATUS_36
+   * - 37
+     - W_on' at hot corners is set by leakage: VBN_ON rests at 14.7 mV at ff,
+       85 C, 1.08 V and 15.6 mV at fast, so the ON sink runs at its floor, and
+       W_on' spreads from 2374 us (slow) to 287 us.
+     - medium
+     - STATUS_37_FIX
+     - ``det_block`` (VBN_ON at rest, W_on') at the corners and crossed corners
+     - STATUS_37
+   * - 38
+     - Standing stack current: at ff, 85 C, 1.08 V, I(SR) and I(SL) are 31.3 pA
+       before any edge, 63 fC of a 77.6 fC null charge over a 2 ms window.
+     - medium
+     - STATUS_38_FIX
+     - ``corr_block`` prints the standing current
+     - STATUS_38
+   * - 39
+     - ``make test`` fails in a clone whose path has a capital letter: ngspice
+       lowercases the path that the harness test writes into the d_cosim deck.
+     - minor
+     - The test links the compiled sequencer into its run folder under a
+       lowercase name.
+     - ``make test`` in a clone at a path with capital letters
+     - covered: 190 passed, 0 failed in /tmp/Check_Clone
+   * - 40
+     - Documents out of date: the README's setting-up section came after the
+       results and CI history, its bias table gave VBN_OFF 2.5 nA and I_R
+       30 nA, the datasheet named run F, this table showed old statuses, and
+       ``make clean`` left ``build/signoff`` behind.
+     - minor
+     - Corrected; the README leads with the design, its results and setting
+       up, and the CI history is in ``doc/ci_history.md``.
+     - reading
+     - fixed

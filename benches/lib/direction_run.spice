@@ -7,7 +7,7 @@
 .csparam te4={te4}
 
 .control
-save i(vsr) i(vsl) v(mot_r) v(mot_l) v(valid) v(mr) v(ml)
+save i(vsr) i(vsl) v(mot_r) v(mot_l) v(valid) v(mr) v(ml) v(xch.xcore.y_ab) v(xch.xcore.y_bc)
 run
 set wr_singlescale
 set wr_vecnames
@@ -16,4 +16,10 @@ echo "$&te1 R bright" > edges.dat
 echo "$&te2 R dark" >> edges.dat
 echo "$&te3 L bright" >> edges.dat
 echo "$&te4 L dark" >> edges.dat
+
+* lowest Y of the two OFF detectors, wake-up included
+meas tran y_ab_min min v(xch.xcore.y_ab)
+meas tran y_bc_min min v(xch.xcore.y_bc)
+let y_min_v = min(y_ab_min, y_bc_min)
+echo "y_min_v = $&y_min_v"
 .endc

@@ -44,91 +44,6 @@ The detectors and the correlation cells form `ue_core`, the drawn part
 (`layout/ue_core.tcl`). `ue_channel` is the analog top, and `ue_seq` is the wake-up sequencer in
 SystemVerilog, which runs with the transistors through ngspice's `d_cosim`.
 
-## Blocks and pins
-
-Each block is one subcircuit in `cells/`, with its ports in this order. RST,
-RST_PR, EN, EN_DET, PD, MR and ML are active high; M_R and M_L rest high.
-
-| block | ports | function |
-|---|---|---|
-| ue_channel | VDDA VSSA PD IREF PHA PHB PHC RST_PR EN_DET MR ML SR SL | analog top of one channel |
-| ue_pr | VDDA VSSA PH RST EQ VBN | logarithmic receptor: pMOS diode load on PH, reset switch to the bus EQ, reset sink on EQ |
-| ue_edge | VDDA VSSA PD INP INN IND E EB VBN VBP | E high while abs(INP - INN) exceeds theta (5.4 mV at slow, 7.9 mV at slow and 85 C, 7.0 mV at fast); IND is a dummy gate that evens the receptors' loads |
-| ue_ondet | VDDA VSSA E X K CLR VBN_ON VBN_OFF EN VBP_M | ON-set memory: a pulse of about 4 us on K from each rising E fills the 600 fF MIM capacitor X, one biased nMOS sink empties it and clamps it while EN is low, CLR (the other location's K) clears it |
-| ue_offdet | VDDA VSSA EB Y VBN_OFF EN VBP_M | OFF-set pulse: the same on EB |
-| ue_corr | VDDA VSSA X Y M S MR VBP_M EN | ratioed pull-up I_R on M, nMOS stack gated by X and Y returning to S, squaring inverter to MR |
-| ue_core | E_AB EB_AB E_BC EB_BC M_R M_L MR ML SR SL EN VBN_ON VBN_OFF VBP_M VDDA VSSA | two ON and two OFF detectors and the two correlation cells |
-| ue_bias | VDDA VSSA IREF PD VBN VBP VBN_ON VBN_OFF VBP_M | bias lines from IREF (10 nA sunk by the host), off in power-down; the IREF diode keeps the host's current, so the pin stays at its level |
-| ue_seq (`rtl/ue_seq.sv`) | clk pd mr ml, rst_pr en_det valid mot_r mot_l | wake-up counter and output gating, on the logic supply |
-
-Every bias line is the gate of a diode-connected reference device, and a block
-takes its current by using exactly that device. In brackets is what one such
-device draws at 0.6 V in `bias_block` at typical (schematic): the long nMOS
-devices gain current from V_DS, which `ue_edge` cascodes away, and VBP_M takes
-its current from two VBN devices.
-
-| line | device | design current |
-|---|---|---|
-| VBN | nMOS 1/4 um | 10 nA (13.7 nA) |
-| VBP | pMOS 1/4 um | 10 nA (10.1 nA) |
-| VBN_ON | nMOS 0.3/10 um | 0.25 nA (0.31 nA) |
-| VBN_OFF | nMOS 0.3/10 um | 2.5 nA (3.2 nA) |
-| VBP_M | pMOS 0.5/4 um | 20 nA (30.4 nA) |
-
-## Operation
-
-After the host releases PD, `ue_seq` holds the receptors in reset for 10 clock
-cycles (100 kHz), lets them settle for 50, enables the detectors and raises VALID
-5 cycles later. During reset a sink on the shared reset bus pulls every receptor
-to the bright side, so that each settles upward after a dark power-down, which a
-logarithmic receptor does quickly. MOT_R and MOT_L are MR and ML gated by VALID.
-The host may stop the clock once VALID is high: the sequencer keeps its state,
-and the gating of MOT_R and MOT_L does not use the clock. The channel benches
-stop it after 80 cycles to save simulation time. The mismatch bench `mc_dir`
-starts awake, from the channel's operating point with PD and RST_PR low and
-EN_DET high, and scores MR and ML at half the logic supply, as the sequencer's
-input sees them.
-
-The host sinks IREF (10 nA) and decouples the pin with 10 pF to VSSA; the
-benches model it so, with 10 GOhm of leakage. The IREF diode keeps carrying the
-host's current in power-down, so the pin stays at its operating level and the
-bias lines come up from it at release without a kick ("Plan change: a quiet
-wake-up", in `doc/`). The 10 nA then counts in the power-down current.
-
-A pulse on MR means an edge moving from A to C, a pulse on ML one moving from C
-to A. The charge that the correlation stack sinks during the pulse leaves by SR
-or SL, about I_R (30 nA) times the overlap of the OFF pulse with the ON memory,
-1 to 3 pC an edge. The null cell passes only its stack's leakage.
-
-The two edges of a narrow mark must be far enough apart, or the trailing edge
-correlates with the OFF pulse that the leading edge left at the far location,
-and the null cell fires. The least spacing is about 2T + W_off', where T is the
-transit time between neighbouring receptors, plus the receptors' settling tail
-after the edge. W_off' is 51 us at slow and fast and 59 us at typical (the
-model's parameter bench on the drawn core's extraction), and the `mark` bench checks a
-two-edge mark at 2T + 100 us in both directions at 20 us, 1 nA. With slow
-receptors the tail dominates: at 500 us transit, edges 0.6 to
-1.1 ms apart gave null charge near the preferred in the review's timing model.
-
-## Drawn core
-
-`ue_core` is drawn by `layout/ue_core.tcl`, a Magic script that places the kit's
-device generators and wires them (`make layout`). One nMOS row and one pMOS row
-are mirrored about the centre: the two ON sinks sit side by side at the axis
-with the OFF sinks beside them, and the two correlation cells are mirror images.
-The memory capacitors are 60 fF units in two rows, the upper row the lower one
-turned about the centre, so X_AB, X_BC, Y_AB and Y_BC share one centroid, with a
-dummy column at each end. Each location's pulse gate and the other location's
-clear stack sit at its own end, so K_AB and K_BC stay short.
-
-The core is 163 um wide and 61 um high (10,020 um2), with every port and the
-inner nets X_AB, X_BC, Y_AB, Y_BC, K_AB, K_BC, M_R and M_L labelled on Metal3.
-`signoff/ue_core.toml` checks it alone: DRC, LVS, its extraction, and one bench
-of its own (`core_pair`, a right and a left edge through kit inverters) at the
-three corners. A planted missing via on one capacitor unit is caught by LVS.
-
-![ue_core layout](doc/ue_core_layout.png)
-
 ## Results
 
 The figures below come from one run, G: `.ci/run` on a clean clone of commit
@@ -194,25 +109,8 @@ extracted wiring capacitance (`ue_core.wiring_fF`), about 94 fF of it on each of
 X_AB and X_BC and 63 fF on each of Y_AB and Y_BC. DRC (the kit's KLayout deck)
 is clean and LVS matches (run G).
 
-CI misses its 30-minute aim by far: run G took 112 minutes (6738 s; the channel's
-rows 6119 s, its planted faults 601 s), against 83 minutes for run F, which had
-no model, and CI's limit is 120. About 6 minutes of run G are a side job that
-shared the machine for its first half hour, and the configuration has since
-stopped loading the compiled model into the transistor decks (about 4 % of a
-mismatch sample in one comparison), so a run of the committed state is expected
-at about 103 minutes. The landing machine has run about 7 % slower than this
-one, which leaves little margin. `mc_dir`, 80 runs of the whole channel of 6 to
-9 minutes each, eight at a time, is about two thirds of it. The model's two
-benches add about 70 CPU minutes (each corner runs the parameter benches and,
-for model_agree, the transistor channel), and the planted fault in the core's
-capacitor array runs model_agree again at every corner. A run has
-about 5,000 time points around each of its four edges, where the logic
-transitions of the edge stages and detectors need steps of 0.02 to 0.5 ns, and
-each point evaluates about 300 PSP transistors. A looser truncation tolerance
-would halve the points, but the solver then diverges at the edge stages'
-switching and stalls (`doc/failures.md`), so every deck runs at trtol=1, as
-ngspice sets it in mixed decks. The channel benches with the sequencer stop its
-clock once VALID is up, and `mc_dir` starts awake.
+CI's time, run by run, and what a channel run spends it on are in `doc/ci_history.md`
+and `doc/simulation_cost.md`.
 
 ## Setting up
 
@@ -233,6 +131,18 @@ configuration by hand (`doc/failures.md`).
 Run the channel's main bench at typical (four 40 % edges, 100 us transit, 1 nA):
 
     make func_typ CORNER=typical
+
+It builds the sequencer and draws the core first, then simulates the whole
+channel once, which took about 7.5 minutes on one core here. Its last lines give
+the figures and how they compare with the rows:
+
+    func_typ typical: correct=4, null_ratio=0.00049811
+    row func_typ_correct, met on the schematic: 4 edges (at least 4) at typical
+    row func_typ_null, met on the schematic: 0.000498113 (at most 0.1) at typical
+    Not a sign-off. Schematic of ue_bias, ue_pr, ue_edge; runs in build/signoff/umbraedge.sim.func_typ/spec
+
+"On the schematic" means that the receptors, edge stages and bias generator are
+simulated from their schematics; the core always comes from its extraction.
 
 Run the tests of the measurements and the sequencer (the last line reads
 `N passed, N failed`):
@@ -260,6 +170,91 @@ drawn core's inhibit cases.
 each figure against the specification. Only `SIGNOFF PASS` on its last line is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed, with its
 reason, in `signoff/pending`.
+
+## Blocks and pins
+
+Each block is one subcircuit in `cells/`, with its ports in this order. RST,
+RST_PR, EN, EN_DET, PD, MR and ML are active high; M_R and M_L rest high.
+
+| block | ports | function |
+|---|---|---|
+| ue_channel | VDDA VSSA PD IREF PHA PHB PHC RST_PR EN_DET MR ML SR SL | analog top of one channel |
+| ue_pr | VDDA VSSA PH RST EQ VBN | logarithmic receptor: pMOS diode load on PH, reset switch to the bus EQ, reset sink on EQ |
+| ue_edge | VDDA VSSA PD INP INN IND E EB VBN VBP | E high while abs(INP - INN) exceeds theta (5.4 mV at slow, 7.9 mV at slow and 85 C, 7.0 mV at fast); IND is a dummy gate that evens the receptors' loads |
+| ue_ondet | VDDA VSSA E X K CLR VBN_ON VBN_OFF EN VBP_M | ON-set memory: a pulse of about 4 us on K from each rising E fills the 600 fF MIM capacitor X, one biased nMOS sink empties it and clamps it while EN is low, CLR (the other location's K) clears it |
+| ue_offdet | VDDA VSSA EB Y VBN_OFF EN VBP_M | OFF-set pulse: the same on EB |
+| ue_corr | VDDA VSSA X Y M S MR VBP_M EN | ratioed pull-up I_R on M, nMOS stack gated by X and Y returning to S, squaring inverter to MR |
+| ue_core | E_AB EB_AB E_BC EB_BC M_R M_L MR ML SR SL EN VBN_ON VBN_OFF VBP_M VDDA VSSA | two ON and two OFF detectors and the two correlation cells |
+| ue_bias | VDDA VSSA IREF PD VBN VBP VBN_ON VBN_OFF VBP_M | bias lines from IREF (10 nA sunk by the host), off in power-down; the IREF diode keeps the host's current, so the pin stays at its level |
+| ue_seq (`rtl/ue_seq.sv`) | clk pd mr ml, rst_pr en_det valid mot_r mot_l | wake-up counter and output gating, on the logic supply |
+
+Every bias line is the gate of a diode-connected reference device, and a block
+takes its current by using exactly that device. In brackets is what one such
+device draws at 0.6 V in `bias_block` at typical (schematic): the long nMOS
+devices gain current from V_DS, which `ue_edge` cascodes away, and VBP_M takes
+its current from two VBN devices.
+
+| line | device | design current |
+|---|---|---|
+| VBN | nMOS 1/4 um | 10 nA (13.7 nA) |
+| VBP | pMOS 1/4 um | 10 nA (10.1 nA) |
+| VBN_ON | nMOS 0.3/10 um | 0.25 nA (0.31 nA) |
+| VBN_OFF | nMOS 0.3/10 um | 2.5 nA (3.2 nA) |
+| VBP_M | pMOS 0.5/4 um | 20 nA (30.4 nA) |
+
+## Operation
+
+After the host releases PD, `ue_seq` holds the receptors in reset for 10 clock
+cycles (100 kHz), lets them settle for 50, enables the detectors and raises VALID
+5 cycles later. During reset a sink on the shared reset bus pulls every receptor
+to the bright side, so that each settles upward after a dark power-down, which a
+logarithmic receptor does quickly. MOT_R and MOT_L are MR and ML gated by VALID.
+The host may stop the clock once VALID is high: the sequencer keeps its state,
+and the gating of MOT_R and MOT_L does not use the clock. The channel benches
+stop it after 80 cycles to save simulation time. The mismatch bench `mc_dir`
+starts awake, from the channel's operating point with PD and RST_PR low and
+EN_DET high, and scores MR and ML at half the logic supply, as the sequencer's
+input sees them.
+
+The host sinks IREF (10 nA) and decouples the pin with 10 pF to VSSA; the
+benches model it so, with 10 GOhm of leakage. The IREF diode keeps carrying the
+host's current in power-down, so the pin stays at its operating level and the
+bias lines come up from it at release without a kick ("Plan change: a quiet
+wake-up", in `doc/`). The 10 nA then counts in the power-down current.
+
+A pulse on MR means an edge moving from A to C, a pulse on ML one moving from C
+to A. The charge that the correlation stack sinks during the pulse leaves by SR
+or SL, about I_R (20 nA) times the overlap of the OFF pulse with the ON memory,
+1 to 3 pC an edge. The null cell passes only its stack's leakage.
+
+The two edges of a narrow mark must be far enough apart, or the trailing edge
+correlates with the OFF pulse that the leading edge left at the far location,
+and the null cell fires. The least spacing is about 2T + W_off', where T is the
+transit time between neighbouring receptors, plus the receptors' settling tail
+after the edge. W_off' is 51 us at slow and fast and 59 us at typical (the
+model's parameter bench on the drawn core's extraction), and the `mark` bench checks a
+two-edge mark at 2T + 100 us in both directions at 20 us, 1 nA. With slow
+receptors the tail dominates: at 500 us transit, edges 0.6 to
+1.1 ms apart gave null charge near the preferred in the review's timing model.
+
+## Drawn core
+
+`ue_core` is drawn by `layout/ue_core.tcl`, a Magic script that places the kit's
+device generators and wires them (`make layout`). One nMOS row and one pMOS row
+are mirrored about the centre: the two ON sinks sit side by side at the axis
+with the OFF sinks beside them, and the two correlation cells are mirror images.
+The memory capacitors are 60 fF units in two rows, the upper row the lower one
+turned about the centre, so X_AB, X_BC, Y_AB and Y_BC share one centroid, with a
+dummy column at each end. Each location's pulse gate and the other location's
+clear stack sit at its own end, so K_AB and K_BC stay short.
+
+The core is 163 um wide and 61 um high (10,020 um2), with every port and the
+inner nets X_AB, X_BC, Y_AB, Y_BC, K_AB, K_BC, M_R and M_L labelled on Metal3.
+`signoff/ue_core.toml` checks it alone: DRC, LVS, its extraction, and one bench
+of its own (`core_pair`, a right and a left edge through kit inverters) at the
+three corners. A planted missing via on one capacitor unit is caught by LVS.
+
+![ue_core layout](doc/ue_core_layout.png)
 
 ## Layout of the repository
 

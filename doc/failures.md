@@ -469,3 +469,44 @@ are from schematic simulation unless an entry says otherwise.
   model's commands load it into their own runs. ``pd_current`` at typical ran
   with the new configuration and gave 11.956 nA as before. A full ``.ci/run``
   of this state was not made; it is expected at about 103 minutes here.
+
+## Y below the substrate at every ON-set
+
+- Failed: as EB fell at an ON-set, the 360 fF coupling capacitor pushed the OFF
+  detector's Y to -0.78 to -0.97 V (-0.78 V in an ``mc_dir`` sample at slow,
+  85 C). The OFF sink's drain junction then carried more current than its
+  channel (7.7 uA at ff, 85 C and 21 uA at ss, -40 C in single-device runs), and
+  VBN_OFF fell from about 0.11 V to 3 mV for a few microseconds. In the drawn
+  core each OFF sink sits one tap from an ON sink, whose drain is a 600 fF memory
+  with a 0.25 nA sink, and a capacitance-only extraction cannot show what the
+  injected electrons do there.
+- Cause: EB fell in about 10 ns, a displacement current of about 40 uA, and the
+  only path to carry it at Y was the reversed OFF sink and its junction.
+- Fix: EB's pull-down in the edge stage is starved by eight VBN units (80 nA), so
+  EB falls over 4 to 6 us and the reversed sink carries the coupled current with Y
+  at -0.2 to -0.26 V. The OFF-set, EB's rise, is as fast as before. The benches
+  that drive the core from stand-ins starve EB's fall alike, and ``core_pair``
+  prints Y's lowest value, held at -0.3 V or above by a row of the core's
+  configuration.
+
+## Second-order integration in the channel decks
+
+- Failed: with gear of order 2 in place of backward Euler, an ``mc_dir``
+  sample at slow, 85 C stalled at the first E rise (372 us, "timestep too
+  small", node iref). With 12 fF on S1, the first inverter's output in the edge
+  stage, the same sample ran through in 88 s and 7,507 time points against
+  329 s and 35,301 with backward Euler, its right cell's charge within 0.07 %.
+  At the slow corner, -40 C, ``func_typ``, ``dir_fast`` and ``dir_slow`` still
+  stalled, at S1's rise through the trip of the E and S2 inverters (steps of
+  about 100 ns, the step then falling to 1e-18 s with no node named) and during
+  the wake-up. Starving S1's pull-up with a VBP unit moved the stalls later
+  (0.94 to 3.8 ms) without removing them; a 0.25 us step limit, abstol = 1e-14
+  and itl4 = 10 did not move them.
+- Cause: the E and S2 inverters are not starved and S2 carries about 1 fF, so
+  each must flip within one step of the second-order method while S1 creeps
+  through their trip. The kit's PSP103 has no limiting of the Newton update,
+  and once Newton's method diverges ngspice's retries start from the diverged
+  solution ("A looser truncation tolerance in the channel decks").
+- Fix: none in this state. Every deck keeps backward Euler; the S1 capacitor
+  and the starved pull-up were taken out again, since without the second-order
+  method they only slow E.
