@@ -59,6 +59,7 @@ meas tran m_min_v min v(m) from=480u to=550u
 meas tran mr_high_v min v(mr) from=480u to=550u
 meas tran mr_low_v max v(mr) from=350u to=400u
 meas tran i_idle avg i(Vcell) from=30u to=50u
+meas tran i_stand avg i(Vs) from=30u to=50u
 meas tran x_th_v find v(x) when v(mr)=$&half fall=1 from=600u
 meas tran i_stack avg i(Vsf) from=500u to=550u
 meas tran i_pull avg i(Vmr) from=500u to=550u
@@ -68,6 +69,7 @@ let i_r_na = 1e9*i_pull
 let stack_ratio = i_stack/i_pull
 let mr_swing_v = mr_high_v - mr_low_v
 let i_idle_pa = -1e12*i_idle
-print stack_leak_pa i_stack_half_na i_r_na stack_ratio mr_swing_v i_idle_pa
+let i_stand_pa = 1e12*i_stand
+print i_stand_pa stack_leak_pa i_stack_half_na i_r_na stack_ratio mr_swing_v i_idle_pa
 .endc
 .end

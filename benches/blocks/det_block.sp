@@ -28,7 +28,8 @@ Ren en_drive en 1k
 * The drivers switch 0.5 to 2 us apart, as two edge stages would.
 
 * ON cell, Y held high
-* E rises at 100u and falls at 3300u after the memory has run out
+* E rises at 100u and falls at 3300u. X does not follow E, so at ss, -40 C, 1.32 V the
+* memory outlasts E, and the run goes on to 5.5 ms to see it run out.
 Vin_on in_on 0 pwl(0 {vdd} 100u {vdd} 101u 0 3300u 0 3301u {vdd})
 Xdrv_on vdda in_on e_on drive
 Xon vdda 0 e_on x_on k_on 0 vbn_on vbn_off en vbp_m ue_ondet
@@ -56,7 +57,7 @@ Xl_off vdda mr_off logic_in
 
 * Steps of at most 0.1 us: with 0.25 us the run at slow stopped with "timestep
 * too small" at node iref as the OFF input rose, once VBN_OFF carried 3.5 nA.
-.tran 0.2u 3800u 0 0.1u
+.tran 0.2u 5500u 0 0.1u
 
 .control
 run
@@ -92,6 +93,11 @@ meas tran t_k_up when v(k_on)=$&half rise=1
 meas tran t_k_down when v(k_on)=$&half fall=1
 let k_width_us = 1e6*(t_k_down - t_k_up)
 meas tran k_peak_v max v(k_on) from=100u to=120u
+
+* VBN_ON at rest, against the ON sink's floor
+meas tran vbn_on_rest find v(vbn_on) at=90u
+let vbn_on_rest_mv = 1000*vbn_on_rest
+print vbn_on_rest_mv
 
 * bias line disturbed by the pulses' undershoot, against its level at rest
 meas tran vbn_off_rest find v(vbn_off) at=90u
