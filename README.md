@@ -54,9 +54,9 @@ RST_PR, EN, EN_DET, PD, MR and ML are active high; M_R and M_L rest high.
 | ue_channel | VDDA VSSA PD IREF PHA PHB PHC RST_PR EN_DET MR ML SR SL | analog top of one channel |
 | ue_pr | VDDA VSSA PH RST EQ VBN | logarithmic receptor: pMOS diode load on PH, reset switch to the bus EQ, reset sink on EQ |
 | ue_edge | VDDA VSSA PD INP INN IND E EB VBN VBP | E high while abs(INP - INN) exceeds theta (5.4 mV at slow, 7.9 mV at slow and 85 C, 7.0 mV at fast); IND is a dummy gate that evens the receptors' loads |
-| ue_ondet | VDDA VSSA E X K CLR VBN_ON VBN_OFF EN VBP_M | ON-set memory: a pulse of about 4 us on K from each rising E fills the 600 fF MIM capacitor X, one biased nMOS sink empties it and clamps it while EN is low, CLR (the other location's K) clears it |
+| ue_ondet | VDDA VSSA E X K CLR VBN_ON VBN_OFF EN VBP_M | ON-set memory: a pulse of about 4 us on K from each rising E fills the 600 fF MIM capacitor X, one biased nMOS sink (a long device over a short one) empties it and clamps it while EN is low, CLR (the other location's K) clears it |
 | ue_offdet | VDDA VSSA EB Y VBN_OFF EN VBP_M | OFF-set pulse: the same on EB |
-| ue_corr | VDDA VSSA X Y M S MR VBP_M EN | ratioed pull-up I_R on M, nMOS stack gated by X and Y returning to S, squaring inverter to MR |
+| ue_corr | VDDA VSSA X Y M S MR VBP_M EN | ratioed pull-up I_R on M, nMOS stack gated by X and Y returning to S, a bleed to VSSA inside the Y group, squaring inverter to MR |
 | ue_core | E_AB EB_AB E_BC EB_BC M_R M_L MR ML SR SL EN VBN_ON VBN_OFF VBP_M VDDA VSSA | two ON and two OFF detectors and the two correlation cells |
 | ue_bias | VDDA VSSA IREF PD VBN VBP VBN_ON VBN_OFF VBP_M | bias lines from IREF (10 nA sunk by the host), off in power-down; the IREF diode keeps the host's current, so the pin stays at its level |
 | ue_seq (`rtl/ue_seq.sv`) | clk pd mr ml, rst_pr en_det valid mot_r mot_l | wake-up counter and output gating, on the logic supply |
@@ -71,7 +71,7 @@ its current from two VBN devices.
 |---|---|---|
 | VBN | nMOS 1/4 um | 10 nA (13.7 nA) |
 | VBP | pMOS 1/4 um | 10 nA (10.1 nA) |
-| VBN_ON | nMOS 0.3/10 um | 0.25 nA (0.31 nA) |
+| VBN_ON | nMOS 0.3/10 um over 0.3/0.13 um | 0.25 nA (0.25 nA) |
 | VBN_OFF | nMOS 0.3/10 um | 2.5 nA (3.2 nA) |
 | VBP_M | pMOS 0.5/4 um | 20 nA (30.4 nA) |
 
@@ -98,7 +98,9 @@ wake-up", in `doc/`). The 10 nA then counts in the power-down current.
 A pulse on MR means an edge moving from A to C, a pulse on ML one moving from C
 to A. The charge that the correlation stack sinks during the pulse leaves by SR
 or SL, about I_R (30 nA) times the overlap of the OFF pulse with the ON memory,
-1 to 3 pC an edge. The null cell passes only its stack's leakage.
+1 to 3 pC an edge. The null cell passes only its stack's leakage. With both gate
+groups off, a bleed device takes what the upper part of the stack leaks, so about
+1 pA leaves S at fast (31 pA without it, `corr_block` on the schematic).
 
 The two edges of a narrow mark must be far enough apart, or the trailing edge
 correlates with the OFF pulse that the leading edge left at the far location,
@@ -121,7 +123,7 @@ turned about the centre, so X_AB, X_BC, Y_AB and Y_BC share one centroid, with a
 dummy column at each end. Each location's pulse gate and the other location's
 clear stack sit at its own end, so K_AB and K_BC stay short.
 
-The core is 163 um wide and 61 um high (10,020 um2), with every port and the
+The core is 163 um wide and 63 um high (10,249 um2), with every port and the
 inner nets X_AB, X_BC, Y_AB, Y_BC, K_AB, K_BC, M_R and M_L labelled on Metal3.
 `signoff/ue_core.toml` checks it alone: DRC, LVS, its extraction, and one bench
 of its own (`core_pair`, a right and a left edge through kit inverters) at the
@@ -172,7 +174,8 @@ estimated wire loads. Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V,
 The model's rows compare the Verilog-A model with the transistor channel
 (`doc/model.md`). At fast the model misses the 2 ms stretch row: its ON memory
 lasts 360 us there, well short of the 550 us that the plan asks of the model at
-2 ms. The mark, offset_dir and core_pair rows are the project's own; every other row is the specification's. The rows that are missed or not built are listed, with
+2 ms. The ON sink's foot, added since, lengthens W_on' at fast to about 1 ms in
+`det_block`; the model's rows were not run again. The mark, offset_dir and core_pair rows are the project's own; every other row is the specification's. The rows that are missed or not built are listed, with
 their reasons, in `signoff/pending`. The block benches' figures at every corner,
 the edge stage's mismatch run and the crossed corners are in
 `doc/block_benches.md`. The sequencer's flow runs at the kit's Liberty corners
@@ -193,6 +196,16 @@ The drawn core measures 10,020 um2 (`ue_core.area_um2`) and carries 583 fF of
 extracted wiring capacitance (`ue_core.wiring_fF`), about 94 fF of it on each of
 X_AB and X_BC and 63 fF on each of Y_AB and Y_BC. DRC (the kit's KLayout deck)
 is clean and LVS matches (run G).
+
+Since run G each ON sink stands on a short foot and each correlation stack has a
+bleed with three Y devices instead of four (`doc/failures.md`), which cut the
+null cell's standing current at fast from 31 pA to about 1 pA and take the ON
+sink off its floor there. `signoff run signoff/ue_core.toml` of that change
+ended SIGNOFF PASS, with core_pair at 1.90, 1.40 and 2.13 pC and null ratios of
+0.0005, 0.0006 and 0.0036 at typical, slow and fast, and a core of 10,249 um2.
+Of the channel's rows only `dir_slow` (fast: null ratio 0.0053), `mark` (4 of 4
+at all three corners) and `pd_current` (fast: 52.4 nA) were run again with
+`signoff sim`. The table above is run G's.
 
 CI misses its 30-minute aim by far: run G took 112 minutes (6738 s; the channel's
 rows 6119 s, its planted faults 601 s), against 83 minutes for run F, which had

@@ -13,6 +13,8 @@ are from schematic simulation unless an entry says otherwise.
 - Fix: the OFF line was raised to 2.5 nA, well above that floor, and the OFF
   capacitor to 360 fF. The ON capacitor was sized for the current at fast
   (600 fF); the ON memory is then long at slow, which clearing makes harmless.
+- Since then: the ON sink has a short foot that takes it off its floor (see
+  "The ON sink at its floor at fast, 85 C").
 
 ## A series pair in the correlation stack leaks too much
 
@@ -469,3 +471,74 @@ are from schematic simulation unless an entry says otherwise.
   model's commands load it into their own runs. ``pd_current`` at typical ran
   with the new configuration and gave 11.956 nA as before. A full ``.ci/run``
   of this state was not made; it is expected at about 103 minutes here.
+
+## Standing current of the correlation stack at fast, 85 C
+
+- Failed: with X and Y at rest and M high, each stack passed 31.4 pA out of S at
+  fast and 31.2 pA at ff, 85 C, 1.08 V (`corr_block`). `dir_slow` integrates each
+  cell over a 2 ms window, so at ff, 85 C, 1.08 V about 63 fC of the null cell's
+  77.6 fC was this current alone (null ratio 0.046).
+- Cause: eight off minimum devices in series still leak at ff, 85 C, and longer
+  devices leak more, not less, because the halo raises the threshold of the
+  0.13 um device. In a DC sweep at fast an off stack of eight 0.15 um devices
+  passed 31 pA at L = 0.13 um, 108 pA at 0.2 um and 570 pA at 1 um, and a single
+  0.15/10 um device 1.6 nA. More minimum devices help only slowly: eight pass
+  31 pA where one passes 0.5 nA.
+- Fix: a bleed, an off 0.15/1 um nMOS from N5 (under the first Y device) to
+  VSSA. It takes what the devices above it leak, so the ones below see almost
+  no V_DS. L = 1 um is the length that leaks most for its size. At slow and
+  typical the bleed carries femtoamps. The bleed also cuts the leakage with X
+  high and Y low, so the Y group keeps three devices instead of four and the
+  cell has as many devices as before. `corr_block` gives 1.25 pA standing at fast
+  and 1.23 pA at ff, 85 C, 1.08 V, 10.2 pA with X high and Y low (66.8 pA before)
+  and 89.1 pA with Y high and X low (96.3 pA). The stack over I_R rose from 398
+  to 452 at fast, and X's threshold did not move.
+- Tried: the bleed with all four Y devices gave 0.84 pA standing and 6.8 pA with
+  X high, for two devices more in the core. A bleed at N4, between the groups,
+  does not cut the leakage with X high (92 pA in DC with three Y devices).
+  Taking out an X device instead of a Y device keeps W_off' but leaks 124 pA
+  with Y high (DC), over the stack's 100 pA budget.
+- Cost: the weaker Y group's threshold is about 10 to 18 mV lower, so W_off' is
+  0.7 to 1.6 us longer at every corner (`det_block`: 52.8, 60.8 and 53.0 us at
+  slow, typical and fast). `mark` still gave 4 of 4 at typical (null ratio
+  0.0011), slow (0.0006) and fast (0.0026). In `dir_slow` the null ratio fell
+  from 0.0357 to 0.0053 at fast and from 0.0464 to 0.0063 at ff, 85 C, 1.08 V,
+  and the preferred charge went from 2.27 to 2.23 pC and from 1.67 to 1.62 pC,
+  about the 63 fC of standing current that the window used to count (extracted
+  core, schematic receptors, edge stages and bias).
+
+## The ON sink at its floor at fast, 85 C
+
+- Failed: VBN_ON rested at 14 mV at fast (`det_block`), and the sink drew 1.72 nA
+  into its unit load against its 0.25 nA line (`bias_block`). W_on' was 359 us at
+  fast and 287 us at ff, 85 C, 1.08 V, against 2377 us at slow.
+- Cause: the 0.3/10 um reference conducts 1.3 nA at V_GS = 0 at ff, 85 C. The
+  reference diode, at its own V_DS of a few mV, carries the line anyway, while the
+  sink at the full V_DS copies the floor. A longer or narrower device barely
+  helps, because narrow devices leak more for their width. In DC at fast a
+  0.15/10 um device conducts 1.6 nA at V_GS = 0 and a 0.15/40 um device 0.58 nA,
+  which would still need a line of a few nA, and W_on' would then be a few
+  hundred microseconds at every corner.
+- Fix: a 0.3/0.13 um foot under the sink (`XMfoot` in `ue_ondet`) and the same
+  under the reference (`XMon_foot` in `ue_bias`). The halo of the short device
+  holds the pair to 0.15 nA at V_GS = 0 at fast, and the long device above it
+  takes the V_DS, so the copy does not follow X. A 0.15 um foot leaves 0.19 nA.
+  VBN_ON now rests at 62.9 mV at fast and 61.8 mV at ff, 85 C, 1.08 V, and the
+  unit load draws 0.60 nA at fast against the reference's own 0.48 nA (3.6 times
+  before). The line's pMOS source gives 0.13 nA at slow and 0.48 nA at fast, so
+  that spread now sets the spread of W_on'. W_on' (`det_block`) is 1004 us at
+  fast and 802 us at ff, 85 C, 1.08 V.
+- Side effects: at slow and typical the sink now copies its line exactly, where
+  the long device alone gained about a fifth from V_DS. W_on' grew from 2377 to
+  2920 us at slow, from 1608 to 2108 us at typical and from 3281 to 4117 us at
+  ss, -40 C, 1.32 V, where `det_block` first ended before the memory ran out
+  (it now runs to 5.5 ms). VBN_ON takes 26 us to settle after the power-down
+  release at slow, against 15 us before, well inside the 600 us before EN_DET.
+- Cost: three devices more in the channel (a foot in each ON detector and one in
+  `ue_bias`; the bleeds took the place of a Y device each). `dir_slow` at fast,
+  run side by side with the landed cells' deck, took 521 s of CPU against 501 s
+  (4 %), with 35,966 time points against 35,022. `core_pair` on the drawn core
+  gave 1.90, 1.40 and 2.13 pC of least preferred charge at typical, slow and fast
+  (1.88, 1.39 and 2.17 before, the last with 31 fC of standing current in it).
+- Not taken: a foot of two 0.15/0.13 um devices, which in DC at fast brings the
+  sink to 1.14 times a 0.5 nA line instead of 1.24, for three devices more.
