@@ -12,8 +12,11 @@ Vpd pd_drive 0 0
 Rpd pd_drive pd 1k
 Xbias vdda 0 iref pd vbn vbp vbn_on vbn_off vbp_m ue_bias
 
-* VBN and VBP feed the receptors and edge stages, estimated as in the channel
+* VBN and VBP feed the receptors and edge stages: their wires as estimated in the
+* channel, and the gates of the VBN devices there (about 100 um2 in two edge stages
+* and three receptors) at a depletion capacitance of about 3 fF/um2
 Cw_vbn vbn 0 20f
+Cg_vbn vbn 0 300f
 Cw_vbp vbp vdda 20f
 
 * enable

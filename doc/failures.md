@@ -484,12 +484,22 @@ are from schematic simulation unless an entry says otherwise.
   injected electrons do there.
 - Cause: EB fell in about 10 ns, a displacement current of about 40 uA, and the
   only path to carry it at Y was the reversed OFF sink and its junction.
-- Fix: EB's pull-down in the edge stage is starved by eight VBN units (80 nA), so
-  EB falls over 4 to 6 us and the reversed sink carries the coupled current with Y
-  at -0.2 to -0.26 V. The OFF-set, EB's rise, is as fast as before. The benches
-  that drive the core from stand-ins starve EB's fall alike, and ``core_pair``
-  prints Y's lowest value, held at -0.3 V or above by a row of the core's
-  configuration.
+- Fix: EB's pull-down in the edge stage is starved by VBN units, so EB falls
+  over several microseconds and the reversed sink carries the coupled current.
+  With eight units (80 nA) Y fell to -0.22 V in an ``mc_dir`` sample at slow,
+  85 C and to -0.26 V in ``core_pair`` at fast, but to -0.345 V at typical in
+  the wake-up burst just after the power-down release, when the OFF sink's gate
+  is still near VSSA because VBP_M has not come up. Four units (40 nA, a fall of
+  about 10 us) gave -0.26 V at typical in that burst, and ``dir_fast`` and
+  ``mark`` still gave 4 of 4 at the three corners. The OFF-set, EB's rise, is
+  as fast as before. The benches that drive the core from stand-ins starve EB's
+  fall alike, ``core_pair`` prints Y's lowest value, held at -0.3 V or above by
+  a row of the core's configuration, and the channel's direction benches print
+  it too.
+- Still open: in the wake-up burst at slow, -40 C, Y reaches -0.37 V
+  (``func_typ`` and ``dir_fast``), because the OFF sink's gate is not yet
+  driven. Other junctions also pass 0.3 V of forward bias in the wake-up
+  (``signoff/pending``).
 
 ## Second-order integration in the channel decks
 
