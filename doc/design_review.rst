@@ -68,7 +68,7 @@ the part that would show it does not exist yet.
        60 us or more and W_on' of 300 us or more at every corner, so either
        order overlaps. Settle of 50 cycles, VALID at about 650 us.
      - ``mc_dir`` at 85 C; ``wake`` at every corner
-     - covered on the schematic: ``wake`` met at every corner; ``mc_dir`` at 85 C is open (34 of 40 samples)
+     - covered on the schematic: ``wake`` met at every corner; ``mc_dir`` met at 85 C with no margin (case 34)
    * - 4
      - Active levels disagree across the sequencer boundary, so the outputs are
        always high and the receptors stay shorted after wake-up.
@@ -76,7 +76,7 @@ the part that would show it does not exist yet.
      - One table of active levels: RST_PR, EN_DET, EN, MR, ML and PD are active
        high, and mot = valid & m.
      - ``func_typ``; the sequencer's testbench
-     - covered by ``func_typ`` (met); the sequencer's testbench is not built
+     - covered by ``func_typ`` and ``seq_tb`` (both met)
    * - 5
      - One off device in the stack of the null cell leaks nA at fast, 85 C, so
        the null charge exceeds 10 % of a small preferred charge.
@@ -109,7 +109,7 @@ the part that would show it does not exist yet.
      - C_off of 100 fF or more. The model takes its timing from block benches
        on the extracted core, at the same corner.
      - ``model_agree`` at every corner
-     - not built: the core is not drawn and the model does not exist; C_off is 360 fF
+     - covered on the extracted core: C_off is 360 fF and ``model_agree`` is met at every corner
    * - 9
      - A Monte Carlo run with only two edges sees one sign of the summed
        offsets of the two edge stages, so half of the failing samples pass.
@@ -117,14 +117,14 @@ the part that would show it does not exist yet.
      - ``mc_dir`` runs all four edges and scores a sample 1 only when all four
        are right.
      - ``mc_dir``
-     - open: ``mc_dir`` runs all four edges; 33 of 40 samples at -40 C and 34 of 40 at 85 C, against 38
+     - covered: ``mc_dir`` runs all four edges and is met at both temperatures (case 34 on its margin)
    * - 10
      - If the channel wires the core's six cells itself, the direction rows
        keep running on their schematics after the core is drawn.
      - minor
      - ``ue_channel`` instantiates ``ue_core`` by name.
      - the note of ``signoff run`` that the core comes from its extraction
-     - not built: ``ue_channel`` instantiates ``ue_core``, which is not drawn yet
+     - covered: ``signoff run`` notes that every channel bench takes ``ue_core`` from its extraction
    * - 11
      - At 20 % contrast and 100 pA the receptor difference peaks near 8.5 mV,
        below the threshold, so the stretch figure ``correct_100p`` reads 0.
@@ -204,7 +204,7 @@ the part that would show it does not exist yet.
        3.2 ms, ``func_typ`` 5.0 to 2.4 ms, ``dir_fast`` 5.0 to 2.0 ms, ``c20``
        12.5 to 6.4 ms, ``mark`` 3.0 to 2.0 ms). The samples stay at 40.
      - the time of ``.ci/run``
-     - open: ``.ci/run`` takes 115 minutes (run E; 103 in run D), against the aim of 30 and close to CI's limit of 120. An ``mc_dir`` run has about 31,500 time points, a third of them in the counted wake-up and about 5,000 around each edge; a looser truncation tolerance stalls the solver (``doc/failures.md``)
+     - open: see case 33; CI's time, run by run, is in ``doc/ci_history.md``
    * - 18
      - Bias lines run above their design currents at typical in ``bias_block``
        (VBN 13.7 nA for 10, VBP_M 30.4 nA for 20).
@@ -357,25 +357,31 @@ the part that would show it does not exist yet.
        one ``mc_dir`` sample at slow, 85 C took 358 s of analysis, 87 % of it
        loading devices, with 37,657 time points of which 46 % were rejected.
      - serious
-     - STATUS_33_FIX
+     - Parallel units that share all four nets are one instance with m (15
+       devices fewer an edge stage), about 16 % less a time point. Second-order
+       gear cut a sample to 88 s but still stalls at slow, so it is not used
+       (``doc/failures.md``).
      - ``doc/simulation_cost.md``; the CI run's time
-     - STATUS_33
+     - open: the merged units cut a time point by about 16 % but were taken out
+       with the redraw of case 34; ``channel_cost`` in ``signoff/pending``
    * - 34
      - ``mc_dir`` at slow, 85 C has no margin: samples 8 and 12 each lose a dark
        edge because stage AB never rises (peak difference 9.66 and -10.09 mV,
        theta 8.0 mV with a sigma of 1.19 mV, a dark margin of 2.4 sigma).
        Any change that redraws the mismatch risks 3 misses in 40.
      - serious
-     - STATUS_34_FIX
+     - None taken yet.
      - ``edge_block`` with 40 samples (offline); ``mc_dir``
-     - STATUS_34
+     - open: after a redraw (run H) 37 of 40 at 85 C, so every change to the
+       device list waits for the margin; ``edge_margin`` in ``signoff/pending``
    * - 35
      - The ``mc_dir`` deck of samples 8 and 12 at ff, 85 C loses two edges in
        each sample, at 1.32 V and at 1.08 V; no run certifies the yield at fast.
      - medium
      - ``make mc_fast`` runs the 40 samples at ff, 1.08 V, 85 C outside CI.
      - ``make mc_fast`` (offline)
-     - STATUS_35
+     - not run in this state: the target exists, and its 40 samples take about
+       30 minutes on 8 cores
    * - 36
      - Y is driven below the substrate at every ON-set: as EB falls, the 360 fF
        coupling capacitor takes Y to -0.77 to -0.97 V, the OFF sink's drain
@@ -384,24 +390,30 @@ the part that would show it does not exist yet.
      - serious
      - EB's fall in the edge stage is starved by eight VBN units (about 4 us),
        and the reversed OFF sink carries the coupled current.
-     - ``core_pair`` prints Y's lowest value, held at -0.3 V or above by
-       ``core_pair_y_min``
-     - STATUS_36
+     - ``core_pair`` and the channel's direction benches print Y's lowest value
+     - open: in run H ``core_pair`` gave -0.17, -0.14 and -0.18 V at typical,
+       slow and fast, but the starved fall was taken out with the redraw of
+       case 34
    * - 37
      - W_on' at hot corners is set by leakage: VBN_ON rests at 14.7 mV at ff,
        85 C, 1.08 V and 15.6 mV at fast, so the ON sink runs at its floor, and
        W_on' spreads from 2374 us (slow) to 287 us.
      - medium
-     - STATUS_37_FIX
+     - A 0.3/0.13 um foot under the ON sink and under its reference: the short
+       device's halo cuts the floor at V_GS = 0 from 1.33 to 0.15 nA at fast.
      - ``det_block`` (VBN_ON at rest, W_on') at the corners and crossed corners
-     - STATUS_37
+     - open: with the foot VBN_ON rested at 62.9 mV at fast and W_on' was 2920,
+       2108 and 1004 us at slow, typical and fast (``det_block``), but the foot
+       was taken out with the redraw of case 34
    * - 38
      - Standing stack current: at ff, 85 C, 1.08 V, I(SR) and I(SL) are 31.3 pA
        before any edge, 63 fC of a 77.6 fC null charge over a 2 ms window.
      - medium
-     - STATUS_38_FIX
+     - An off bleed device from inside the Y group to VSSA, in place of the
+       fourth Y device, takes what the upper part of the stack leaks.
      - ``corr_block`` prints the standing current
-     - STATUS_38
+     - open: with the bleed 1.25 pA at fast and 1.23 pA at ff, 85 C, 1.08 V
+       (``corr_block``), but it was taken out with the redraw of case 34
    * - 39
      - ``make test`` fails in a clone whose path has a capital letter: ngspice
        lowercases the path that the harness test writes into the d_cosim deck.
@@ -420,3 +432,16 @@ the part that would show it does not exist yet.
        up, and the CI history is in ``doc/ci_history.md``.
      - reading
      - fixed
+   * - 41
+     - Found with case 36: a scan of every node of ``dir_fast`` at fast (one
+       run) shows junctions forward-biased by more than 0.3 V outside the
+       ON-sets. Y reaches -0.27 V at fast and -0.37 V at slow in the burst of E
+       after the power-down release, while the OFF sink's gate is still near
+       VSSA; the node between each detector's feed and pull-up pMOS rises
+       0.53 V above VDDA as EN_DET rises; the receptors' load stacks rise
+       0.46 V above VDDA at the release, when the pair bootstraps PH.
+     - medium
+     - None yet. Each is a wake-up transient of a few microseconds.
+     - the channel's direction benches print Y's lowest value; the other
+       nodes were scanned in one run
+     - open (``wake_junctions`` in ``signoff/pending``)

@@ -52,7 +52,10 @@ f14cd75 on 2026-12-21, with an empty HOME and CI=true, on 8 cores. Both
 ended SIGNOFF PASS: every row was met, the three planted faults of the channel
 and the one of the core were caught, and `.ci/run` exited 0. The open items in
 `signoff/pending` are budgets of the plan, not rows. Every figure of the rows
-that run F also had is the same as in run F. The core was simulated from its extraction (ue_core drawn); the receptors,
+that run F also had is the same as in run F. The circuits and configurations
+are still those of run G; what changed since is in the tests, the documents, the
+Makefile and what some benches print, and that state was not run through
+`.ci/run` as a whole. The core was simulated from its extraction (ue_core drawn); the receptors,
 edge stages and bias generator from the schematic with junction areas and
 estimated wire loads. Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V,
 -40 C; fast is ff, 1.32 V, 85 C.
@@ -133,14 +136,17 @@ Run the channel's main bench at typical (four 40 % edges, 100 us transit, 1 nA):
     make func_typ CORNER=typical
 
 It builds the sequencer and draws the core first, then simulates the whole
-channel once, which took about 7.5 minutes on one core here. Its last lines give
-the figures and how they compare with the rows:
+channel once, which takes about 7 to 8 minutes on one core here. Its last lines
+give each figure that the bench printed, then each row against its limit, and
+last the netlists that were simulated. These are from a run of a state whose
+edge stage was later taken back (`doc/failures.md`), so the last digits differ:
 
     func_typ typical: correct=4, null_ratio=0.00049811
     row func_typ_correct, met on the schematic: 4 edges (at least 4) at typical
     row func_typ_null, met on the schematic: 0.000498113 (at most 0.1) at typical
     Not a sign-off. Schematic of ue_bias, ue_pr, ue_edge; runs in build/signoff/umbraedge.sim.func_typ/spec
 
+The channel's direction benches also print Y's lowest value (`y_min_v`).
 "On the schematic" means that the receptors, edge stages and bias generator are
 simulated from their schematics; the core always comes from its extraction.
 
@@ -181,9 +187,9 @@ RST_PR, EN, EN_DET, PD, MR and ML are active high; M_R and M_L rest high.
 | ue_channel | VDDA VSSA PD IREF PHA PHB PHC RST_PR EN_DET MR ML SR SL | analog top of one channel |
 | ue_pr | VDDA VSSA PH RST EQ VBN | logarithmic receptor: pMOS diode load on PH, reset switch to the bus EQ, reset sink on EQ |
 | ue_edge | VDDA VSSA PD INP INN IND E EB VBN VBP | E high while abs(INP - INN) exceeds theta (5.4 mV at slow, 7.9 mV at slow and 85 C, 7.0 mV at fast); IND is a dummy gate that evens the receptors' loads |
-| ue_ondet | VDDA VSSA E X K CLR VBN_ON VBN_OFF EN VBP_M | ON-set memory: a pulse of about 4 us on K from each rising E fills the 600 fF MIM capacitor X, one biased nMOS sink (a long device over a short one) empties it and clamps it while EN is low, CLR (the other location's K) clears it |
+| ue_ondet | VDDA VSSA E X K CLR VBN_ON VBN_OFF EN VBP_M | ON-set memory: a pulse of about 4 us on K from each rising E fills the 600 fF MIM capacitor X, one biased nMOS sink empties it and clamps it while EN is low, CLR (the other location's K) clears it |
 | ue_offdet | VDDA VSSA EB Y VBN_OFF EN VBP_M | OFF-set pulse: the same on EB |
-| ue_corr | VDDA VSSA X Y M S MR VBP_M EN | ratioed pull-up I_R on M, nMOS stack gated by X and Y returning to S, a bleed to VSSA inside the Y group, squaring inverter to MR |
+| ue_corr | VDDA VSSA X Y M S MR VBP_M EN | ratioed pull-up I_R on M, nMOS stack gated by X and Y returning to S, squaring inverter to MR |
 | ue_core | E_AB EB_AB E_BC EB_BC M_R M_L MR ML SR SL EN VBN_ON VBN_OFF VBP_M VDDA VSSA | two ON and two OFF detectors and the two correlation cells |
 | ue_bias | VDDA VSSA IREF PD VBN VBP VBN_ON VBN_OFF VBP_M | bias lines from IREF (10 nA sunk by the host), off in power-down; the IREF diode keeps the host's current, so the pin stays at its level |
 | ue_seq (`rtl/ue_seq.sv`) | clk pd mr ml, rst_pr en_det valid mot_r mot_l | wake-up counter and output gating, on the logic supply |
@@ -198,8 +204,8 @@ its current from two VBN devices.
 |---|---|---|
 | VBN | nMOS 1/4 um | 10 nA (13.7 nA) |
 | VBP | pMOS 1/4 um | 10 nA (10.1 nA) |
-| VBN_ON | nMOS 0.3/10 um over 0.3/0.13 um | 0.25 nA (0.25 nA) |
-| VBN_OFF | nMOS 0.3/10 um | 2.5 nA (3.2 nA) |
+| VBN_ON | nMOS 0.3/10 um | 0.25 nA (0.31 nA) |
+| VBN_OFF | nMOS 0.3/10 um | 3.5 nA (not measured since the change from 2.5 nA) |
 | VBP_M | pMOS 0.5/4 um | 20 nA (30.4 nA) |
 
 ## Operation
@@ -225,9 +231,8 @@ wake-up", in `doc/`). The 10 nA then counts in the power-down current.
 A pulse on MR means an edge moving from A to C, a pulse on ML one moving from C
 to A. The charge that the correlation stack sinks during the pulse leaves by SR
 or SL, about I_R (20 nA) times the overlap of the OFF pulse with the ON memory,
-1 to 3 pC an edge. The null cell passes only its stack's leakage. With both gate
-groups off, a bleed device takes what the upper part of the stack leaks, so about
-1 pA leaves S at fast (31 pA without it, `corr_block` on the schematic).
+1 to 3 pC an edge. The null cell passes only its stack's leakage, 31 pA at ff,
+85 C, 1.08 V before any edge.
 
 The two edges of a narrow mark must be far enough apart, or the trailing edge
 correlates with the OFF pulse that the leading edge left at the far location,
@@ -250,7 +255,7 @@ turned about the centre, so X_AB, X_BC, Y_AB and Y_BC share one centroid, with a
 dummy column at each end. Each location's pulse gate and the other location's
 clear stack sit at its own end, so K_AB and K_BC stay short.
 
-The core is 163 um wide and 63 um high (10,249 um2), with every port and the
+The core is 163 um wide and 61 um high (10,020 um2), with every port and the
 inner nets X_AB, X_BC, Y_AB, Y_BC, K_AB, K_BC, M_R and M_L labelled on Metal3.
 `signoff/ue_core.toml` checks it alone: DRC, LVS, its extraction, and one bench
 of its own (`core_pair`, a right and a left edge through kit inverters) at the

@@ -146,30 +146,6 @@ after the input edges, twice (with and without gmin stepping for the operating
 point). The bench now limits its steps to 0.1 us instead of 0.25 us, and the
 slow column comes from that deck; typical and fast ran with 0.25 us steps.
 
-The ON sink now stands on a short foot (0.3/0.13 um under the 0.3/10 um device,
-in `ue_ondet` and under the VBN_ON reference in `ue_bias`), and each correlation
-stack has a bleed and three Y devices instead of four (`doc/failures.md`). The table below compares the landed cells
-("before") with that change ("now"), both from `signoff sim
-offline/umbraedge_offline.toml det_block` with the bench of this change, which
-prints VBN_ON at rest (at 90 us, before the input edges) and runs to 5.5 ms so
-that the longest ON memory runs out inside it. The detectors and correlation
-cell are schematics with the memory nodes' extracted wiring as lumped
-capacitors.
-
-| figure | slow | typical | fast |
-|---|---|---|---|
-| VBN_ON at rest (mV), before / now | 179.0 / 346.1 | 70.6 / 185.6 | 13.9 / 62.9 |
-| W_on' (us), before / now | 2377 / 2920 | 1608 / 2108 | 359 / 1004 |
-| W_off' (us), before / now | 51.67 / 52.82 | 59.71 / 60.85 | 51.94 / 53.02 |
-| ON-set pulse (us), now | 3.2 | 3.0 | 2.4 |
-
-At fast the long device alone sat at its floor near V_GS = 0. With the foot the
-line sits 63 mV up and the sink runs near its line's current. At slow and
-typical the sink now copies its line exactly, where the long device gained about
-a fifth from V_DS, so the ON memory is longer there. W_off' is about 1.1 us
-longer because the Y group has three devices instead of four (see the
-correlation cell below).
-
 ## Core's inhibit cases (`core_block`, outside CI)
 
 The drawn core's extraction, driven by four edge-stage stand-ins: right and left
@@ -196,23 +172,6 @@ moved to the rails.
 | stack current over I_R at M = VDDA/2 | 206 | 188 | 361 | 398 |
 | X at which MR switches (V) | 0.54 | 0.45 | 0.41 | 0.29 |
 
-The standing current is what leaves S with X and Y at rest and M high
-(`i_stand_pa`, 30 to 50 us into the run). "Before" is the landed stack of four X
-and four Y devices. "Now" is the stack with three Y devices and a bleed, an off
-0.15/1 um device from N5 (under the first Y device) to VSSA. Both come from
-`signoff sim offline/umbraedge_offline.toml corr_block` with the bench of this
-change. I_R and X's threshold did not move (at fast 39.3 nA and 0.294 V), and
-the stack over I_R rose from 398 to 452 at fast and from 206 to 235 at slow.
-
-| figure (pA) | slow | slow 85 | typical | fast |
-|---|---|---|---|---|
-| standing current, before / now | 0.000 / 0.000 | 0.151 / 0.004 | 0.153 / 0.005 | 31.4 / 1.25 |
-| leakage, X high and Y low, before / now | 0.000 / 0.000 | 0.39 / 0.04 | 0.39 / 0.05 | 66.8 / 10.2 |
-| leakage, Y high and X low, before / now | 0.23 / 0.18 | 1.23 / 1.06 | 3.57 / 2.82 | 96.3 / 89.1 |
-
-The bleed does not cut the leakage with Y high, because the Y group then joins
-the upper stack to S.
-
 ## Bias generator (`bias_block`)
 
 Each line drives one unit load held at 0.6 V.
@@ -222,7 +181,6 @@ Each line drives one unit load held at 0.6 V.
 | VBN | 10 | 12.9 | 13.7 | 16.7 |
 | VBP | 10 | 10.0 | 10.1 | 10.1 |
 | VBN_ON | 0.25 | 0.15 | 0.31 | 1.72 |
-| VBN_ON, with the foot | 0.25 | 0.13 | 0.25 | 0.60 |
 | VBN_OFF, before | 2.5 | 2.34 | 3.24 | 5.36 |
 | VBN_OFF, now | 3.5 | 3.80 | 4.63 | 6.45 |
 | VBP_M | 20 | 26.1 | 30.4 | 39.3 |
@@ -240,15 +198,6 @@ then only VBN_OFF's source has changed (0.35 um wide instead of 0.25 um), and
 its "now" row and the supply currents below come from a `signoff sim` run of
 that change: in power-down 0.02, 0.07 and 1.37 nA, active 86.5, 95.9 and
 116 nA at slow, typical and fast.
-
-The "with the foot" row comes from `signoff sim` runs of the foot's change, whose
-unit load is the sink with its foot. The reference itself then carries 0.13,
-0.24 and 0.48 nA at slow, typical and fast (a copy of the deck with an ammeter
-in the reference branch, run in ngspice alone), so at fast the sink draws 1.25 times its
-line, against 3.6 times before. The spread of the line from slow to fast comes
-from its narrow pMOS source. The supply in power-down of this run and of the
-landed cells on the same bench is 10.08, 10.12 and 10.57 nA at slow, typical
-and fast, the host's 10 nA in the IREF diode included.
 
 ## Crossed corners
 
@@ -282,8 +231,7 @@ Budgets missed at crossed corners: W_off' is below the plan's 60 us at ff,
 85 C, 1.08 V (40.7 us), at ss with bcs capacitors (41.9 us), at ff, -40 C,
 1.32 V (46.5 us) and, just, at ss, 85 C, 1.08 V (59.7 us), and W_on' is below the plan's 300 us at ff, 85 C, 1.08 V
 (287 us): the fast sinks at low supply swing their nodes less, and the OFF pulse
-is shorter by design since VBN_OFF was raised. The ON sink's foot and the
-three-device Y group changed these figures (below). W_off' at ss, -40 C, 1.32 V is
+is shorter by design since VBN_OFF was raised. W_off' at ss, -40 C, 1.32 V is
 74.2 us, inside the 100 us that the narrow mark's spacing allows (it was 115 us
 before VBN_OFF was raised). An OFF pulse needs to outlast only the gap when a
 stage falls before the far stage rises, and an ON memory only the time to the
@@ -294,21 +242,6 @@ With VBN_OFF at 2.65 nA (attempt 3 at the W_off' budget, not taken, see
 `doc/failures.md`), the same bench gave W_off' of 108.8, 85.0, 47.1, 52.6, 61.5
 and 72.7 us and W_on' of 3283, 1846, 287, 631, 2007 and 426 us at these six
 corners in order, and `mark` at ss, -40 C, 1.32 V gave 2 of 4.
-
-With the ON sink's foot and the stack's bleed and three Y devices, `signoff sim`
-runs of `det_block` (the bench that runs to 5.5 ms) and `corr_block` gave the
-figures below, against the landed cells on the same benches. W_on' is now above
-300 us at every crossed corner, and W_off' at ss, 85 C, 1.08 V is 61.3 us; the
-other W_off' misses remain. Before the change `corr_block` stopped at ss,
--40 C, 1.32 V with "timestep too small" at node iref as X rose at 452 us; with it
-the run went through.
-
-| detectors, correlation | ss cold high | ss hot low | ff hot low | ff cold high | ss cap bcs | ff cap wcs |
-|---|---|---|---|---|---|---|
-| VBN_ON at rest, before / now (mV) | 179.2 / 346.3 | 40.7 / 174.6 | 13.5 / 61.8 | 120.5 / 234.6 | 179.0 / 346.1 | 13.9 / 62.9 |
-| W_on', before / now (us) | 3281 / 4117 | 1844 / 3049 | 287 / 802 | 631 / 785 | 2006 / 2463 | 425 / 1190 |
-| W_off', before / now (us) | 74.26 / 75.42 | 59.75 / 61.30 | 40.78 / 41.87 | 46.58 / 47.23 | 42.00 / 42.98 | 62.86 / 64.13 |
-| standing current, before / now (pA) | stalled / 0.000 | 0.151 / 0.004 | 31.2 / 1.23 | 0.028 / 0.001 | 0.000 / 0.000 | 31.4 / 1.25 |
 
 | receptor and edge stage | ss cold high | ss hot low | ff hot low | ff cold high | ss cap bcs | ff cap wcs |
 |---|---|---|---|---|---|---|

@@ -20,6 +20,7 @@ machine has run 7 to 11 % slower than the developers' machines.
 | landing | 65e7a17 and later | 89 (5332 s) | as run F |
 | G | f14cd75 | 112 | the Verilog-A model, its parameter benches and its planted fault (about 70 CPU minutes); about 6 minutes of a side job |
 | landing | 5798f83 | 93 (5557 s) | as run G, without loading the compiled model into the transistor decks |
+| H | d722fe2 | stopped after 73 | parallel units merged, EB's fall starved, the ON sink's foot and the stack's bleed: the core's configuration passed, ``mc_dir`` gave 37 of 40 at 85 C, and the run was stopped before the channel's last benches and faults |
 
 ## Where the time goes
 

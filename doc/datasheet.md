@@ -162,8 +162,8 @@ than reported the wrong way. Two misses of 40 is exactly the row's limit.
 
 | figure | typical | slow | fast | source, run |
 |---|---|---|---|---|
-| I(VDDA) in power-down, dark (nA) | 12.0 | 10.2 | 52.4 | channel, F |
-| I(VDDA) valid, static scene of 1 nA per receptor (uA) | 0.440 | not run | not run | channel, F |
+| I(VDDA) in power-down, dark (nA) | 12.0 | 10.2 | 52.4 | channel, G |
+| I(VDDA) valid, static scene of 1 nA per receptor (uA) | 0.440 | not run | not run | channel, G |
 
 Both figures include the host's 10 nA reference, which flows from VDDA through
 the IREF diode in power-down as well. At fast the power-down current is above
@@ -272,10 +272,7 @@ the results above miss or only just meet.
   crossed`, detector schematics with extracted memory wiring, in the block
   bench notes). W_off' spreads 2.3 to 1 across them, against a window of about
   60 to 80 us that the budget and the narrow mark leave, so no single line
-  current meets both. The channel's rows were not run at these corners. Since
-  the ON sink got its foot and the stack three Y devices, `det_block` gives
-  W_on' of 802 us at ff, 85 C, 1.08 V and W_off' of 41.9, 43.0, 47.2 and 61.3 us
-  at these four corners.
+  current meets both. The channel's rows were not run at these corners.
 - pd_current at fast is 52.4 nA, above the architecture's 50 nA budget, though
   it meets the row of 100 nA. Of it, 10 nA is the host's reference.
 - mc_dir at 85 C is at its limit, 38 of 40 samples against 0.95. The margin of

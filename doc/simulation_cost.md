@@ -46,3 +46,38 @@ costs itl4 = 100 iterations before the step is cut, so at most a few hundred of
 the 16,687 rejections can be failures to converge. ngspice doubles the step after
 each accepted point, and within an event the next transition begins before the
 grown step is accepted, so about every second step is tried twice.
+
+## What was changed, and what it gave
+
+Parallel units that share all four nets are now one instance with m: the edge
+stage's five tail units, its rectifier mirrors of two and five units a side and
+its two bias units, and the two VBN sinks of VBP_M in the bias generator. The kit
+draws the mismatch of such an instance with a sigma over sqrt(m W L), as for the
+separate units. An edge stage has 56 devices instead of 71. The series stacks stay
+as they are, because their devices are already at the kit's longest length of
+10 um. The first line below is sample 1 of the run above; the other two are the
+same deck with the new cells swapped in, run by ngspice alone while other runs
+shared the machine. They do not have the same draws, because the draws follow
+the device list.
+
+| deck | analysis time | time points | rejected | Newton iterations | time a point |
+|---|---|---|---|---|---|
+| commit 5798f83 | 405 s | 36,537 | 16,687 | 104,138 | 11.1 ms |
+| units merged | 360 s | 38,623 | 17,715 | 109,376 | 9.3 ms |
+| units merged, EB's fall starved | 329 s | 35,301 | 16,098 | 99,789 | 9.3 ms |
+
+A point costs about 16 % less, and the number of points depends more on the
+draws than on these changes. The starved fall of EB removed the slam of Y below
+VSSA and its recovery, but the events' other transitions still set the step.
+Both changes redraw every mismatch sample, and with them ``mc_dir`` lost its
+row at 85 C in run H (37 of 40), so they were taken out again until the edge
+stage has more margin ("The mismatch row lost after the redraw" in
+`doc/failures.md`). The cells are those of commit 5798f83 again.
+
+The larger lever is the integration method. With gear of order 2 the same sample
+took 88 s and 7,507 time points (1,629 rejected), the right cell's charge within
+0.07 % of backward Euler's, once S1 carried 12 fF. At the slow corner the decks
+still stalled at the edge stage's output inverters, so every deck keeps backward
+Euler ("Second-order integration in the channel decks" in `doc/failures.md`).
+With the merged units a sample cost about 0.8 of commit 5798f83's, against the
+aim of 0.4; without them it costs what it did.
