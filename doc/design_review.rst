@@ -24,6 +24,10 @@ into the mismatch bench; case 31 led to dropping the hold. The mismatch bench th
 changed once more, to start awake from the channel's operating point; that last
 version was not given to a reviewer.
 
+Cases 33 to 40 were measured in simulations of commit 5798f83 and in its
+checkout, and case 41 was found while building the fix for case 36. None of
+them changed the architecture, so none went to a reviewer.
+
 Status words: *covered* means the named bench runs in ``signoff run`` and its
 figure is met at the corners stated (the block benches, ``det_block``,
 ``corr_block`` and the others, now run outside CI, and for them *covered*
