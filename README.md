@@ -138,15 +138,15 @@ Run the channel's main bench at typical (four 40 % edges, 100 us transit, 1 nA):
 It builds the sequencer and draws the core first, then simulates the whole
 channel once, which takes about 7 to 8 minutes on one core here. Its last lines
 give each figure that the bench printed, then each row against its limit, and
-last the netlists that were simulated. These are from a run of a state whose
-edge stage was later taken back (`doc/failures.md`), so the last digits differ:
+last the netlists that were simulated. With `CORNER=slow` they read:
 
-    func_typ typical: correct=4, null_ratio=0.00049811
-    row func_typ_correct, met on the schematic: 4 edges (at least 4) at typical
-    row func_typ_null, met on the schematic: 0.000498113 (at most 0.1) at typical
+    func_typ slow: y_ab_min=-0.92704, y_bc_min=-0.92718, y_min_v=-0.92718, correct=4, null_ratio=0.00053004
+    row func_typ_correct, met on the schematic: 4 edges (at least 4) at slow
+    row func_typ_null, met on the schematic: 0.000530039 (at most 0.1) at slow
     Not a sign-off. Schematic of ue_bias, ue_pr, ue_edge; runs in build/signoff/umbraedge.sim.func_typ/spec
 
-The channel's direction benches also print Y's lowest value (`y_min_v`).
+The channel's direction benches also print Y's lowest value (`y_min_v`, an open
+item in `signoff/pending`).
 "On the schematic" means that the receptors, edge stages and bias generator are
 simulated from their schematics; the core always comes from its extraction.
 
@@ -171,7 +171,8 @@ the block benches are not part of CI.
 `make layout` draws the core into `build/layout/` and `make layout_picture`
 renews its picture. Two runs stay outside CI, in `offline/`: `make crossed` runs
 every block bench at the crossed corners, and `make core_block CORNER=slow` the
-drawn core's inhibit cases.
+drawn core's inhibit cases. `make mc_fast` runs the 40 mismatch samples of
+`mc_dir` at ff, 1.08 V, 85 C (about 30 minutes on 8 cores; not run yet).
 `signoff run signoff/umbraedge.toml` runs every bench at every corner and judges
 each figure against the specification. Only `SIGNOFF PASS` on its last line is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed, with its
