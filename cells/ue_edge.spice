@@ -11,8 +11,7 @@ XMheader VDDL PD VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u p
 * is cascoded to hold its V_DS at that of its diode. VCN is one mirror diode stack
 * plus one cascode V_GS at 20 nA, above the copies' own density, so every cascode
 * keeps its mirror device in saturation.
-XMbias1 VCN VBP VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ VBP unit
-XMbias2 VCN VBP VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ VBP unit, two for 20 nA
+XMbias VCN VBP VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1 m=2 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ two VBP units for 20 nA
 XMbiascas VCN VCN VCNB VSSA sg13_lv_nmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u  $ as the copies' cascodes, at their density
 XMbiasdiodea VCNB VCNB VCNM1 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ half the copies' width: VCN sits above their V_GS
 XMbiasdiodeb VCNM1 VCNB VCNM2 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
@@ -20,11 +19,9 @@ XMbiasdiodec VCNM2 VCNB VCNM3 VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p 
 XMbiasdioded VCNM3 VCNB VSSA VSSA sg13_lv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 * tail, 5 x 10 nA
-XMtail1 TAILB VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ VBN unit
-XMtail2 TAILB VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMtail3 TAILB VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMtail4 TAILB VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMtail5 TAILB VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+* Units that share all four nets are one instance with m: the kit draws its mismatch
+* over sqrt(m W L), as for the five separate units, and the solver loads one device.
+XMtail TAILB VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 m=5 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ five VBN units
 XMtailcas TAIL VCN TAILB VSSA sg13_lv_nmos w=8u l=1u ng=1 as=3.2p ad=3.2p ps=16.8u pd=16.8u  $ keeps the tail current off the PH level
 
 * input pair, two in series each: 40 um2 for offset, W/L 0.1 to keep V_DS at ff
@@ -69,20 +66,10 @@ XMsink2c K2M2 N2 K2M3 VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u 
 XMsink2d K2M3 N2 VSSA VSSA sg13_lv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
 * rectifier: J1 carries (I1 - I2)+, J2 carries (I2 - I1)+, each mirrored 2:5 onto CMP
-XMrect1_1 J1 J1 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ two units: the 2 of the 2:5 ratio
-XMrect1_2 J1 J1 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMout1_1 CMP J1 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ five units onto CMP set theta
-XMout1_2 CMP J1 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMout1_3 CMP J1 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMout1_4 CMP J1 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMout1_5 CMP J1 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMrect2_1 J2 J2 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMrect2_2 J2 J2 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMout2_1 CMP J2 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMout2_2 CMP J2 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMout2_3 CMP J2 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMout2_4 CMP J2 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XMout2_5 CMP J2 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XMrect1 J1 J1 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 m=2 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ two units: the 2 of the 2:5 ratio
+XMout1 CMP J1 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 m=5 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ five units onto CMP set theta
+XMrect2 J2 J2 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 m=2 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ two units: the 2 of the 2:5 ratio
+XMout2 CMP J2 VDDL VDDA sg13_lv_pmos w=1u l=4u ng=1 m=5 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ five units onto CMP set theta
 
 * threshold, one VBN unit against 2.5 abs(I1 - I2)
 * Five tail units put theta near 0.8 of the four-unit stage's, which evens the
@@ -106,7 +93,14 @@ XMen E S1 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.06p ad=0.06p ps=1.1u 
 XMs2p S2 S1 VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.06p ad=0.06p ps=1.1u pd=1.1u  $ minimum, L 0.5u
 XMs2n S2 S1 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.06p ad=0.06p ps=1.1u pd=1.1u  $ minimum
 XMebp EB S2 VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u  $ drives 360 fF within 0.2 us
-XMebn EB S2 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.06p ad=0.06p ps=1.1u pd=1.1u  $ minimum
+XMebn EB S2 EBS VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.06p ad=0.06p ps=1.1u pd=1.1u  $ minimum
+
+* EB's fall is starved
+* EB drives the OFF detector's coupling capacitor, whose far plate Y rests at VSSA.
+* A fast fall pushed Y to -0.9 V and forward-biased the OFF sink's drain junction.
+* Falling over about 10 us, EB moves Y only as far as the reversed sink needs to carry
+* the coupled current.
+XMebstarve EBS VBN VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1 m=4 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ four VBN units, 40 nA
 
 Xwires VSSA TAIL D1 D2 N1 N2 J1 J2 CMP S1 S2 E EB ue_edge_wires
 .ends

@@ -27,7 +27,7 @@ XMkn K KB VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.
 * memory
 * X is filled by the pulse, not coupled to E, so the memory outlives its own
 * stage's fall: on a slow receptor tail the far stage can fall back first.
-XC1a X VSSA cap_cmim w=6.28u l=6.28u                                                   $ 600 fF as ten 60 fF units: W_on' at fast, where the sink leaks 1.6 nA
+XC1a X VSSA cap_cmim w=6.28u l=6.28u                                                   $ 600 fF as ten 60 fF units: W_on' of 0.8 to 4.1 ms over the corners
 XC1b X VSSA cap_cmim w=6.28u l=6.28u
 XC1c X VSSA cap_cmim w=6.28u l=6.28u
 XC1d X VSSA cap_cmim w=6.28u l=6.28u
@@ -40,7 +40,11 @@ XC1j X VSSA cap_cmim w=6.28u l=6.28u
 XMcharge X KB VDDA VDDA sg13_lv_pmos w=0.3u l=1u as=0.12p ad=0.12p ps=1.4u pd=1.4u     $ fills 600 fF within 1 us at slow
 
 * sink and clamp
-XMsink X G VSSA VSSA sg13_lv_nmos w=0.3u l=10u as=0.12p ad=0.12p ps=1.4u pd=1.4u       $ VBN_ON unit, 0.25 nA
+* A short device under the long one sets the current. Its halo holds the pair to
+* 0.15 nA at V_GS = 0 at fast, 85 C, where the long device alone conducted 1.3 nA
+* and the sink ran at that floor instead of its line. The long device takes the V_DS.
+XMsink X G FOOT VSSA sg13_lv_nmos w=0.3u l=10u as=0.12p ad=0.12p ps=1.4u pd=1.4u       $ VBN_ON unit, 0.25 nA
+XMfoot FOOT G VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u   $ 0.3 rather than 0.15u: less floor
 
 * sink gate: VBN_ON while EN, else pulled up from a VBP_M unit
 * The clamp's pull-up is fed by a VBP_M unit: in power-down VBP_M sits at VDDA, so

@@ -54,7 +54,8 @@ set partner {corr_r corr_l off_ab off_bc on_ab on_bc corr_l corr_r off_bc off_ab
 set row_n {
     tap on_ab.ds1 on_ab.ds2 tap on_ab.dn on_ab.nan on_ab.nbn on_ab.kn on_bc.clr3 on_bc.clr2
     on_bc.clr1 on_ab.pass2 on_ab.pass1 off_ab.pass2 off_ab.pass1 tap corr_r.inn corr_r.x1 corr_r.x2
-    corr_r.x3 corr_r.x4 corr_r.y1 corr_r.y2 corr_r.y3 corr_r.y4 tap off_ab.sink tap on_ab.sink
+    corr_r.x3 corr_r.x4 corr_r.y1 corr_r.bleed corr_r.y2 corr_r.y3 tap off_ab.sink tap on_ab.sink
+    on_ab.foot
 }
 set row_p {
     tap on_ab.dp on_ab.df on_ab.nap on_ab.nbp on_ab.kp on_ab.charge tap on_ab.feed on_ab.up tap off_ab.up off_ab.feed

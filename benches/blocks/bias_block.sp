@@ -11,7 +11,8 @@ Xbias vdda 0 iref pd vbn vbp vbn_on vbn_off vbp_m ue_bias
 Vln ln 0 0.6
 XLn ln vbn 0 0 sg13_lv_nmos w=1u l=4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 Vlon lon 0 0.6
-XLon lon vbn_on 0 0 sg13_lv_nmos w=0.3u l=10u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XLon lon vbn_on lon_foot 0 sg13_lv_nmos w=0.3u l=10u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XLon_foot lon_foot vbn_on 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 Vloff loff 0 0.6
 XLoff loff vbn_off 0 0 sg13_lv_nmos w=0.3u l=10u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 Vlp lp 0 0.6

@@ -43,9 +43,9 @@ Vc_bc c_bc_in 0 pwl(0 {vdd} 202.5u {vdd} 203.5u 0 302.5u 0 303.5u {vdd}
 + 3002.5u {vdd} 3003.5u 0 3240.5u 0 3241.5u {vdd}
 + 4022.5u {vdd} 4023.5u 0 4042.5u 0 4043.5u {vdd})
 Xdrv_cab vdda c_ab_in ce_ab drive
-Xdrv_cabb vdda ce_ab ceb_ab drive
+Xdrv_cabb vdda ce_ab ceb_ab vbn drive_eb
 Xdrv_cbc vdda c_bc_in ce_bc drive
-Xdrv_cbcb vdda ce_bc ceb_bc drive
+Xdrv_cbcb vdda ce_bc ceb_bc vbn drive_eb
 Xcore ce_ab ceb_ab ce_bc ceb_bc cm_r cm_l cmr cml csr csl en vbn_on vbn_off vbp_m vdda 0 ue_core
 Vcsr csr 0 0
 Vcsl csl 0 0

@@ -39,7 +39,7 @@ Vs_on s_on 0 0
 * OFF cell, X held high
 * EB rises at 100u and falls at 900u; pulse from 3500u to 3540u
 Vin_off in_off 0 pwl(0 {vdd} 101u {vdd} 102u 0 901u 0 902u {vdd} 3501u {vdd} 3502u 0 3541u 0 3542u {vdd})
-Xdrv_off vdda in_off eb_off drive
+Xdrv_off vdda in_off eb_off vbn drive_eb
 Xoff vdda 0 eb_off y_off vbn_off en vbp_m ue_offdet
 Xcorr_off vdda 0 vdda y_off m_off s_off mr_off vbp_m en ue_corr
 Vs_off s_off 0 0

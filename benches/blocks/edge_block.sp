@@ -79,33 +79,74 @@ let vsup = mean(v(vdda))
 let en = v(eab)/vsup
 let diff = v(pha) - v(phb)
 
+* stages high at rest, equal light at 1 nA and at 60 pA
+* A stage counts when E stays above half the supply through the whole window,
+* which a stage whose offset exceeds its threshold does. Both stages count.
+let enbc = v(ebc)/vsup
+meas tran e_rest_1n min en from=0.55m to=0.6m
+meas tran e_rest_60p min en from=2.85m to=2.9m
+meas tran ebc_rest_1n min enbc from=0.55m to=0.6m
+meas tran ebc_rest_60p min enbc from=2.85m to=2.9m
+let high_ab = ((e_rest_1n gt 0.5) + (e_rest_60p gt 0.5)) gt 0
+let high_bc = ((ebc_rest_1n gt 0.5) + (ebc_rest_60p gt 0.5)) gt 0
+let stages_high_at_rest = high_ab + high_bc
+echo "stages_high_at_rest = $&stages_high_at_rest"
+
 * theta on each sign, where E rises and where it falls back (slow ramps)
+* A crossing that is not found leaves its time at zero, and the figures that
+* need it are not printed, so a row on them reads that sample as not measured.
+let t_neg_on = 0
+let t_neg_off = 0
+let t_pos_on = 0
+let t_pos_off = 0
 meas tran t_neg_on when en=0.5 rise=1 from=0.6m to=0.9m
 meas tran t_neg_off when en=0.5 fall=1 from=0.9m to=1.2m
 meas tran t_pos_on when en=0.5 rise=1 from=1.2m to=1.5m
 meas tran t_pos_off when en=0.5 fall=1 from=1.5m to=1.8m
-meas tran d_neg_on find diff at=t_neg_on
-meas tran d_neg_off find diff at=t_neg_off
-meas tran d_pos_on find diff at=t_pos_on
-meas tran d_pos_off find diff at=t_pos_off
-let theta_neg_mv = -1000*d_neg_on
-let theta_pos_mv = 1000*d_pos_on
-let theta_neg_off_mv = -1000*d_neg_off
-let theta_pos_off_mv = 1000*d_pos_off
-echo "theta_neg_mv = $&theta_neg_mv"
-echo "theta_pos_mv = $&theta_pos_mv"
-echo "theta_neg_off_mv = $&theta_neg_off_mv"
-echo "theta_pos_off_mv = $&theta_pos_off_mv"
+if t_neg_on gt 0
+  meas tran d_neg_on find diff at=t_neg_on
+  let theta_neg_mv = -1000*d_neg_on
+  echo "theta_neg_mv = $&theta_neg_mv"
+end
+if t_pos_on gt 0
+  meas tran d_pos_on find diff at=t_pos_on
+  let theta_pos_mv = 1000*d_pos_on
+  echo "theta_pos_mv = $&theta_pos_mv"
+end
+if t_neg_off gt 0
+  meas tran d_neg_off find diff at=t_neg_off
+  let theta_neg_off_mv = -1000*d_neg_off
+  echo "theta_neg_off_mv = $&theta_neg_off_mv"
+end
+if t_pos_off gt 0
+  meas tran d_pos_off find diff at=t_pos_off
+  let theta_pos_off_mv = 1000*d_pos_off
+  echo "theta_pos_off_mv = $&theta_pos_off_mv"
+end
+
+* stage offset, half the difference of the two thresholds
+if t_neg_on * t_pos_on gt 0
+  let offset_mv = (theta_pos_mv - theta_neg_mv)/2
+  echo "offset_mv = $&offset_mv"
+end
 
 * E edges, 10 to 90 %, at the slow toggles
+let tr1 = 0
+let tr2 = 0
+let tf1 = 0
+let tf2 = 0
 meas tran tr1 when en=0.1 rise=1 from=0.6m to=0.9m
 meas tran tr2 when en=0.9 rise=1 from=0.6m to=0.9m
 meas tran tf1 when en=0.9 fall=1 from=0.9m to=1.2m
 meas tran tf2 when en=0.1 fall=1 from=0.9m to=1.2m
-let e_rise_us = 1e6*(tr2 - tr1)
-let e_fall_us = 1e6*(tf2 - tf1)
-echo "e_rise_us = $&e_rise_us"
-echo "e_fall_us = $&e_fall_us"
+if tr1 * tr2 gt 0
+  let e_rise_us = 1e6*(tr2 - tr1)
+  echo "e_rise_us = $&e_rise_us"
+end
+if tf1 * tf2 gt 0
+  let e_fall_us = 1e6*(tf2 - tf1)
+  echo "e_fall_us = $&e_fall_us"
+end
 
 * power-down
 meas tran e_pd find v(eab) at=0.28m
@@ -143,12 +184,16 @@ meas tran dbright min diff from=2.9m to=3.9m
 meas tran ddark max diff from=3.9m to=4.4m
 let peak_bright_mv = -1000*dbright
 let peak_dark_mv = 1000*ddark
-let margin_bright_mv = peak_bright_mv - theta_neg_mv
-let margin_dark_mv = peak_dark_mv - theta_pos_mv
 echo "peak_bright_mv = $&peak_bright_mv"
 echo "peak_dark_mv = $&peak_dark_mv"
-echo "margin_bright_mv = $&margin_bright_mv"
-echo "margin_dark_mv = $&margin_dark_mv"
+if t_neg_on gt 0
+  let margin_bright_mv = peak_bright_mv - theta_neg_mv
+  echo "margin_bright_mv = $&margin_bright_mv"
+end
+if t_pos_on gt 0
+  let margin_dark_mv = peak_dark_mv - theta_pos_mv
+  echo "margin_dark_mv = $&margin_dark_mv"
+end
 meas tran e_bright max en from=2.9m to=3.9m
 meas tran e_dark max en from=3.9m to=4.4m
 

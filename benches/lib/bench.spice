@@ -55,6 +55,14 @@ XMp OUT G VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMn OUT G 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 .ends drive
 
+* EB stand-in: the edge stage's EB inverter, its fall starved by four VBN units
+.subckt drive_eb VDDA IN OUT VBN params: rsrc=100k
+Rsrc IN G {rsrc}
+XMp OUT G VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XMn OUT G S 0 sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+XMs S VBN 0 0 sg13_lv_nmos w=1u l=4u m=4 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+.ends drive_eb
+
 * load of a motion output: one logic input
 .subckt logic_in VDDA A
 XMp Z A VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
