@@ -12,7 +12,7 @@ CROSSED := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_cap_bcs,ff_cap_wcs
 # when glibc maps blocks of 32 KiB and up on their own (doc/failures.md)
 export MALLOC_MMAP_THRESHOLD_ := 32768
 
-.PHONY: all rtl test clean blocks crossed core_block mc_fast flow seq_tb model model_agree model_sweep $(BLOCKS) $(CHANNEL)
+.PHONY: all rtl test clean blocks crossed core_block mc_fast edge_margin flow seq_tb model model_agree model_sweep $(BLOCKS) $(CHANNEL)
 
 all: rtl layout model
 
@@ -46,6 +46,12 @@ core_block: rtl layout
 # Outside CI: mc_dir's 40 samples at ff, 1.08 V, 85 C (about 30 minutes on 8 cores)
 mc_fast: rtl layout
 	signoff sim $(OFFLINE) mc_dir --corner ff_hot_low --at temp=85 --samples 40 --out build/signoff/mc_fast
+
+# Outside CI: the edge stage's mismatch over 40 samples at slow, -40 C and 85 C,
+# and at fast (about 15 minutes on 8 cores)
+edge_margin: rtl layout
+	signoff sim $(OFFLINE) edge_block --corner slow --samples 40 --out build/signoff/edge_margin_slow
+	signoff sim $(OFFLINE) edge_block --corner fast --samples 40 --out build/signoff/edge_margin_fast
 
 clean:
 	rm -rf build

@@ -5,9 +5,10 @@ core_detectors: detector and correlation parameters of the channel model
 .include cells/wires/ue_channel_wires.spice
 
 * A preferred right edge: E_AB rises at t0, E_BC at t1, E_AB falls at t2, and
-* then nothing happens until X_BC has run out.
+* then nothing happens until X_BC has run out. A stage's E rises about 6 us after
+* its step at typical, so t2 leaves it 10 us.
 .param ibg=1n
-.param t0=200.5u t1={t0 + 100u} t2={t1 + 5u} t_stop={t1 + 3.5m}
+.param t0=200.5u t1={t0 + 100u} t2={t1 + 10u} t_stop={t1 + 3.5m}
 .param step=20m edge=1u
 
 * Input common level, replaced by the reference receptor's level before the run

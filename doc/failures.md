@@ -484,8 +484,8 @@ are from schematic simulation unless an entry says otherwise.
   injected electrons do there.
 - Cause: EB fell in about 10 ns, a displacement current of about 40 uA, and the
   only path to carry it at Y was the reversed OFF sink and its junction.
-- Fix, built and taken out again (see "The mismatch row lost after the
-  redraw"): EB's pull-down in the edge stage is starved by VBN units, so EB falls
+- Fix: taken out with the redraw ("The mismatch row lost after the redraw")
+  and built again with the wider margin ("Thin dark margin at 85 C"). EB's pull-down in the edge stage is starved by VBN units, so EB falls
   over several microseconds and the reversed sink carries the coupled current.
   With eight units (80 nA) Y fell to -0.22 V in an ``mc_dir`` sample at slow,
   85 C and to -0.26 V in ``core_pair`` at fast, but to -0.345 V at typical in
@@ -627,3 +627,74 @@ are from schematic simulation unless an entry says otherwise.
   back to commit 5798f83, so the channel draws the samples of run G again, where
   38 of 40 passed. The margin must come first (``edge_margin`` in
   ``signoff/pending``); the changes above wait for it.
+
+## Thin dark margin at 85 C
+
+- Failed: ``mc_dir`` at slow, 85 C gave 38 of 40 in run G, the row's limit,
+  and 37 of 40 in run H after the device list changed. Each lost sample missed
+  one dark edge because stage AB never rose.
+- Cause: a dark edge at 100 pA brings A - B to only about half of its static
+  step within 100 us, because each receptor node carries about 400 fF, and
+  about half of that is the pair and dummy gates of the two stages
+  (2 x 40 um2). The kit draws a threshold spread of 3.9 mV um for nMOS and
+  2.2 mV um for pMOS. In weak inversion a mirror's threshold error counts at
+  the input as fully as the pair's own, so the stage's input-referred spread
+  was about 0.87 mV from the pair, 0.62 mV from the nMOS copy stacks and
+  0.4 mV each from the pMOS loads and from the one-unit threshold sink, about
+  1.2 mV in all against a dark margin of about 3 mV.
+- Fix: pair inputs of 30.6 um2 (two 1.7u x 9u in series, W/L about 0.1 as
+  before), pMOS loads and copies of 238 um2 at the same W/L, nMOS copy stacks
+  of 4u x 40u with the cascode bias diodes and cascodes twice as wide, and a
+  threshold of four VBN units against a 1:10 rectifier instead of one unit
+  against 2:5. The receptor node loses about 50 fF, the dark peak at slow,
+  85 C rises from 11.5 to 12.6 mV, and the input-referred spread stays near
+  1 mV. Over 40 samples of ``edge_block`` the dark margin is now about 4.3
+  sigma at slow, 85 C and 4.7 sigma at -40 C (Block bench figures,
+  "Mismatch of the threshold").
+- On the way: a stage with 19.6 um2 pair inputs, built beside this one and not
+  kept, gave a larger dark
+  peak (14.4 mV) but leaves the rest offset at -40 C at about 3.2 sigma of the
+  threshold where E falls back, and its nMOS stacks needed devices longer than
+  the kit's 10 um. The larger mirrors slow the stage: E now rises about 6 us
+  after a 20 mV step at typical, where the model's parameter bench gave it 5 us
+  ("The model's detector bench read E_BC too early").
+
+## The model's detector bench read E_BC too early
+
+- Failed: with the larger mirrors, ``model_agree`` at typical stopped in its
+  parameter benches: "no event: E_BC rising at t1", no crossing within the
+  5 us between C's step and A's return.
+- Cause: E_BC rose 5.9 us after C's 20 mV step. The bench had assumed a faster
+  stage, not a requirement of the plan.
+- Fix: A returns 10 us after C's step.
+
+## Second-order integration in mc_dir (attempt 2)
+
+- Failed: ``mc_dir`` alone, with gear of order 2 in its deck and 11 fF on S1,
+  ran 2 samples at each temperature in a quarter of backward Euler's time, but
+  over 40 samples at slow, -40 C, 32 stalled ("timestep too small", node iref)
+  at times spread over the whole run. Without this state's wake-up changes 1 of
+  4 samples stalled, so the stalls do not come from them. ``edge_block`` under
+  gear 2 ran 80 samples with the capacitor and stalled at VBN in one of its
+  first two without it.
+- Cause: not found. The stalls name the IREF pin, which carries 10 pF, and
+  follow the logic events, as in "Second-order integration in the channel
+  decks".
+- Fix: none. Every deck keeps backward Euler. The 11 fF on S1 alone gave a
+  sample at slow, 85 C 390 s of CPU against 368 s without it, so it was taken
+  out (Cost of a channel run).
+
+## Junctions above VDDA in the wake-up
+
+- Failed: a scan of every node of ``dir_fast`` at fast found the node between
+  each detector's feed and pull-up pMOS 0.53 V above VDDA as EN_DET rose, and
+  the receptors' load stacks 0.46 V above VDDA at the power-down release.
+- Cause: the pull-up switch (0.15u x 10u) sat below the feed, so its channel
+  charge went into a node of about a femtofarad as EN rose. At the release,
+  the pair's channels were inverted with TAIL and VDDL at VSSA, and as TAIL rose
+  their gate charge, and the VDDL dummy's, pushed PH above VDDA.
+- Fix: the switch sits above the feed at 0.15u x 4u, so the node carries the
+  feed's gate capacitance and less charge; TAIL is held near PD less a
+  threshold by a minimum nMOS in power-down; the second dummy sits on VDDA. The
+  same scan (one run, ``dir_fast`` at fast) then gives at most 0.29 V above
+  VDDA, at the switch node, and the receptors' stacks stay below VDDA.
