@@ -392,12 +392,12 @@ the part that would show it does not exist yet.
        junction carries microamps, and VBN_OFF and VBN_ON follow for 1 to
        4 us.
      - serious
-     - EB's fall in the edge stage is starved by eight VBN units (about 4 us),
+     - EB's fall in the edge stage is starved by four VBN units (about 10 us),
        and the reversed OFF sink carries the coupled current.
-     - ``core_pair`` and the channel's direction benches print Y's lowest value
-     - open: in run H ``core_pair`` gave -0.17, -0.14 and -0.18 V at typical,
-       slow and fast, but the starved fall was taken out with the redraw of
-       case 34
+     - ``core_pair`` (row ``core_pair_y_min`` of the core's configuration, at
+       least -0.3 V); the channel's direction benches print Y's lowest value
+     - covered: -0.13, -0.13 and -0.14 V at typical, slow and fast
+       (``signoff run signoff/ue_core.toml``, commit f872bc7's cells)
    * - 37
      - W_on' at hot corners is set by leakage: VBN_ON rests at 14.7 mV at ff,
        85 C, 1.08 V and 15.6 mV at fast, so the ON sink runs at its floor, and
@@ -406,9 +406,9 @@ the part that would show it does not exist yet.
      - A 0.3/0.13 um foot under the ON sink and under its reference: the short
        device's halo cuts the floor at V_GS = 0 from 1.33 to 0.15 nA at fast.
      - ``det_block`` (VBN_ON at rest, W_on') at the corners and crossed corners
-     - open: with the foot VBN_ON rested at 62.9 mV at fast and W_on' was 2920,
-       2108 and 1004 us at slow, typical and fast (``det_block``), but the foot
-       was taken out with the redraw of case 34
+     - covered: VBN_ON rests at 63.7 mV at fast, and W_on' is 2920, 2108 and
+       988 us at slow, typical and fast and 785 to 4117 us at the crossed
+       corners (``det_block``, commit f872bc7)
    * - 38
      - Standing stack current: at ff, 85 C, 1.08 V, I(SR) and I(SL) are 31.3 pA
        before any edge, 63 fC of a 77.6 fC null charge over a 2 ms window.
@@ -416,8 +416,8 @@ the part that would show it does not exist yet.
      - An off bleed device from inside the Y group to VSSA, in place of the
        fourth Y device, takes what the upper part of the stack leaks.
      - ``corr_block`` prints the standing current
-     - open: with the bleed 1.25 pA at fast and 1.23 pA at ff, 85 C, 1.08 V
-       (``corr_block``), but it was taken out with the redraw of case 34
+     - covered: 1.25 pA at fast and 1.23 pA at ff, 85 C, 1.08 V
+       (``corr_block``, commit f872bc7)
    * - 39
      - ``make test`` fails in a clone whose path has a capital letter: ngspice
        lowercases the path that the harness test writes into the d_cosim deck.
@@ -445,7 +445,10 @@ the part that would show it does not exist yet.
        0.53 V above VDDA as EN_DET rises; the receptors' load stacks rise
        0.46 V above VDDA at the release, when the pair bootstraps PH.
      - medium
-     - None yet. Each is a wake-up transient of a few microseconds.
-     - the channel's direction benches print Y's lowest value; the other
-       nodes were scanned in one run
-     - open (``wake_junctions`` in ``signoff/pending``)
+     - The detectors' pull-up switch sits above the feed at 0.15u x 4u; TAIL
+       is held up in power-down and the second dummy sits on VDDA.
+     - the channel's direction benches print Y's lowest value; every node of
+       ``dir_fast`` at fast was scanned in one run
+     - open: in that scan at most 0.29 V above VDDA and -0.14 V on Y, and Y's
+       lowest value in ``func_typ`` at slow is -0.14 V; the other benches and
+       corners were not scanned (``wake_junctions`` in ``signoff/pending``)

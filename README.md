@@ -140,13 +140,13 @@ channel once, which takes about 7 to 8 minutes on one core here. Its last lines
 give each figure that the bench printed, then each row against its limit, and
 last the netlists that were simulated. With `CORNER=slow` they read:
 
-    func_typ slow: y_ab_min=-0.92704, y_bc_min=-0.92718, y_min_v=-0.92718, correct=4, null_ratio=0.00053004
+    func_typ slow: y_ab_min=-0.13019, y_bc_min=-0.13786, y_min_v=-0.13786, correct=4, null_ratio=0.00042422
     row func_typ_correct, met on the schematic: 4 edges (at least 4) at slow
-    row func_typ_null, met on the schematic: 0.000530039 (at most 0.1) at slow
+    row func_typ_null, met on the schematic: 0.000424222 (at most 0.1) at slow
     Not a sign-off. Schematic of ue_bias, ue_pr, ue_edge; runs in build/signoff/umbraedge.sim.func_typ/spec
 
-The channel's direction benches also print Y's lowest value (`y_min_v`, an open
-item in `signoff/pending`).
+The channel's direction benches also print Y's lowest value (`y_min_v`), which
+includes the burst of E after the power-down release.
 "On the schematic" means that the receptors, edge stages and bias generator are
 simulated from their schematics; the core always comes from its extraction.
 
@@ -172,7 +172,9 @@ the block benches are not part of CI.
 renews its picture. Two runs stay outside CI, in `offline/`: `make crossed` runs
 every block bench at the crossed corners, and `make core_block CORNER=slow` the
 drawn core's inhibit cases. `make mc_fast` runs the 40 mismatch samples of
-`mc_dir` at ff, 1.08 V, 85 C (about 30 minutes on 8 cores; not run yet).
+`mc_dir` at ff, 1.08 V, 85 C (about 30 minutes on 8 cores), and `make
+edge_margin` the edge stage's 40 mismatch samples at slow, -40 C and 85 C, and at
+fast (`doc/block_benches.md`).
 `signoff run signoff/umbraedge.toml` runs every bench at every corner and judges
 each figure against the specification. Only `SIGNOFF PASS` on its last line is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed, with its
@@ -197,17 +199,17 @@ RST_PR, EN, EN_DET, PD, MR and ML are active high; M_R and M_L rest high.
 
 Every bias line is the gate of a diode-connected reference device, and a block
 takes its current by using exactly that device. In brackets is what one such
-device draws at 0.6 V in `bias_block` at typical (schematic): the long nMOS
+device draws at 0.6 V in `bias_block` at typical (schematic, 2026-12-22): the long nMOS
 devices gain current from V_DS, which `ue_edge` cascodes away, and VBP_M takes
 its current from two VBN devices.
 
 | line | device | design current |
 |---|---|---|
-| VBN | nMOS 1/4 um | 10 nA (13.7 nA) |
-| VBP | pMOS 1/4 um | 10 nA (10.1 nA) |
-| VBN_ON | nMOS 0.3/10 um | 0.25 nA (0.31 nA) |
-| VBN_OFF | nMOS 0.3/10 um | 3.5 nA (not measured since the change from 2.5 nA) |
-| VBP_M | pMOS 0.5/4 um | 20 nA (30.4 nA) |
+| VBN | nMOS 1/4 um | 10 nA (13.8 nA) |
+| VBP | pMOS 1/4 um | 10 nA (10.2 nA) |
+| VBN_ON | nMOS 0.3/10 um on a 0.3/0.13 um foot | 0.25 nA (0.25 nA) |
+| VBN_OFF | nMOS 0.3/10 um | 3.5 nA (4.6 nA) |
+| VBP_M | pMOS 0.5/4 um | 20 nA (30.6 nA) |
 
 ## Operation
 
@@ -232,8 +234,8 @@ wake-up", in `doc/`). The 10 nA then counts in the power-down current.
 A pulse on MR means an edge moving from A to C, a pulse on ML one moving from C
 to A. The charge that the correlation stack sinks during the pulse leaves by SR
 or SL, about I_R (20 nA) times the overlap of the OFF pulse with the ON memory,
-1 to 3 pC an edge. The null cell passes only its stack's leakage, 31 pA at ff,
-85 C, 1.08 V before any edge.
+1 to 3 pC an edge. The null cell passes only its stack's leakage, about 1.2 pA
+at fast and at ff, 85 C, 1.08 V before any edge (`corr_block`).
 
 The two edges of a narrow mark must be far enough apart, or the trailing edge
 correlates with the OFF pulse that the leading edge left at the far location,

@@ -146,6 +146,30 @@ after the input edges, twice (with and without gmin stepping for the operating
 point). The bench now limits its steps to 0.1 us instead of 0.25 us, and the
 slow column comes from that deck; typical and fast ran with 0.25 us steps.
 
+### With the ON sink's foot
+
+The ON sink now stands on a 0.3/0.13 um foot, as does VBN_ON's reference, and
+each detector's pull-up switch sits above its feed. `signoff sim
+offline/umbraedge_offline.toml det_block` at every corner of that configuration,
+run on 2026-12-22 on the cells of commit f872bc7, gave:
+
+| corner | VBN_ON at rest (mV) | W_on' (us) | W_off' (us) | ON-set pulse (us) | Y pushed below VSSA (V) |
+|---|---|---|---|---|---|
+| slow | 346 | 2920 | 52.8 | 3.2 | -0.09 |
+| typical | 186 | 2108 | 60.8 | 3.0 | -0.11 |
+| fast | 63.7 | 988 | 53.0 | 2.4 | -0.14 |
+| ss, -40 C, 1.32 V | 346 | 4117 | 75.4 | 3.9 | -0.09 |
+| ss, 85 C, 1.08 V | 175 | 3008 | 61.2 | 3.3 | -0.13 |
+| ff, 85 C, 1.08 V | 62.6 | 789 | 41.8 | 2.0 | -0.15 |
+| ff, -40 C, 1.32 V | 235 | 785 | 47.3 | 2.2 | -0.10 |
+| ss, bcs capacitors | 346 | 2463 | 43.0 | 2.7 | -0.10 |
+| ff, wcs capacitors | 63.7 | 1171 | 64.0 | 2.9 | -0.14 |
+
+At fast VBN_ON rests at 64 mV instead of 14 mV, so the sink runs at its line
+current and W_on' is 988 us instead of 359 us. Y's push below VSSA is the
+starved EB fall of the bench's stand-in. W_off' stays below the plan's 60 us at
+slow, fast and three crossed corners (`signoff/pending`).
+
 ## Core's inhibit cases (`core_block`, outside CI)
 
 The drawn core's extraction, driven by four edge-stage stand-ins: right and left
@@ -171,6 +195,11 @@ moved to the rails.
 | stack leakage, one gate group high (pA) | 0.23 | 1.2 | 3.6 | 96 |
 | stack current over I_R at M = VDDA/2 | 206 | 188 | 361 | 398 |
 | X at which MR switches (V) | 0.54 | 0.45 | 0.41 | 0.29 |
+
+With the bleed inside the Y group in place of the fourth Y device, the standing
+current out of S with X and Y at rest is 1.25 pA at fast and 1.23 pA at ff,
+85 C, 1.08 V, against 31.4 and 31.2 pA before (`corr_block`, 2026-12-22,
+commit f872bc7).
 
 ## Bias generator (`bias_block`)
 

@@ -1,6 +1,6 @@
 # Cost of a channel run
 
-A channel deck simulates the whole channel, about 270 PSP transistors and 60 MIM
+A channel deck simulates the whole channel, about 250 PSP transistors and 60 MIM
 capacitors on 1,032 equations, for 2.4 to 5 ms. CI runs it 80 times for `mc_dir`
 alone, so the cost of one run sets CI's time. The figures below come from
 ngspice's own account (`rusage all` after `run`) of one `mc_dir` sample at the
@@ -49,35 +49,45 @@ grown step is accepted, so about every second step is tried twice.
 
 ## What was changed, and what it gave
 
-Parallel units that share all four nets are now one instance with m: the edge
-stage's five tail units, its rectifier mirrors of two and five units a side and
-its two bias units, and the two VBN sinks of VBP_M in the bias generator. The kit
-draws the mismatch of such an instance with a sigma over sqrt(m W L), as for the
-separate units. An edge stage has 56 devices instead of 71. The series stacks stay
-as they are, because their devices are already at the kit's longest length of
-10 um. The first line below is sample 1 of the run above; the other two are the
-same deck with the new cells swapped in, run by ngspice alone while other runs
-shared the machine. They do not have the same draws, because the draws follow
-the device list.
+Parallel units that share all four nets are one instance with m: the edge
+stage's tail units, its rectifier mirrors, its threshold sink and its two bias
+units, and the two VBN sinks of VBP_M in the bias generator. The kit draws the
+mismatch of such an instance with a sigma over sqrt(m W L), as for the separate
+units. The series stacks stay, because their devices are already at the kit's
+longest length of 10 um. EB's fall is starved, which removes Y's slam below
+VSSA and its recovery from every ON-set.
 
-| deck | analysis time | time points | rejected | Newton iterations | time a point |
+| block | MOS devices at commit 5798f83 | now |
+|---|---|---|
+| receptor (three) | 12 | 12 |
+| edge stage (two) | 71 | 58 |
+| bias generator | 17 | 17 |
+| ON detector (two) | 20 | 21 |
+| OFF detector (two) | 5 | 5 |
+| correlation cell (two) | 13 | 13 |
+| channel | 271 | 247 |
+
+The two decks below are sample 1 of `mc_dir` at slow, 85 C (seed 1), one from
+commit 5798f83 and one from this design, each with `rusage all` after `run`,
+run side by side by ngspice on the same machine on 2026-12-22. They do not
+have the same draws, because the draws follow the device list. A third deck,
+this design with 11 fF on S1, ran beside them.
+
+| deck | CPU time | time points | rejected | Newton iterations | right charge |
 |---|---|---|---|---|---|
-| commit 5798f83 | 405 s | 36,537 | 16,687 | 104,138 | 11.1 ms |
-| units merged | 360 s | 38,623 | 17,715 | 109,376 | 9.3 ms |
-| units merged, EB's fall starved | 329 s | 35,301 | 16,098 | 99,789 | 9.3 ms |
+| commit 5798f83 | 439 s | 36,537 | 16,687 (46 %) | 104,138 | 3.57 pC |
+| this design | 368 s | 33,508 | 15,287 (46 %) | 95,704 | 4.36 pC |
+| this design, 11 fF on S1 | 390 s | 36,839 | 16,919 (46 %) | 103,339 | 4.24 pC |
 
-A point costs about 16 % less, and the number of points depends more on the
-draws than on these changes. The starved fall of EB removed the slam of Y below
-VSSA and its recovery, but the events' other transitions still set the step.
-Both changes redraw every mismatch sample, and with them ``mc_dir`` lost its
-row at 85 C in run H (37 of 40), so they were taken out again until the edge
-stage has more margin ("The mismatch row lost after the redraw" in
-`doc/failures.md`). The cells are those of commit 5798f83 again.
+A sample now costs 0.84 of commit 5798f83's, against the aim of 0.4. The
+points still come in bursts at the logic events, and about every second step
+is still rejected by the truncation check, because the events' fast
+transitions (E, KB, K and the pulse's D) set the step, not the slam of Y.
 
-The larger lever is the integration method. With gear of order 2 the same sample
-took 88 s and 7,507 time points (1,629 rejected), the right cell's charge within
-0.07 % of backward Euler's, once S1 carried 12 fF. At the slow corner the decks
-still stalled at the edge stage's output inverters, so every deck keeps backward
-Euler ("Second-order integration in the channel decks" in `doc/failures.md`).
-With the merged units a sample cost about 0.8 of commit 5798f83's, against the
-aim of 0.4; without them it costs what it did.
+The larger lever is the integration method. With gear of order 2 a sample at
+slow, 85 C took about a quarter of the time points, once S1 carried 11 fF.
+At slow, -40 C it stalled in 32 of 40 `mc_dir` samples, and in other decks
+without the capacitor, always naming the IREF pin or VBN, so every deck keeps
+backward Euler ("Second-order integration in mc_dir (attempt 2)" in
+`doc/failures.md`). The capacitor alone only adds time points under backward
+Euler, so it is not in the design.
