@@ -118,7 +118,7 @@ doc/data/wake_sequence.dat: rtl/ue_seq.sv doc/plots/wake_sequence.tcl
 doc/wake_sequence.png: doc/data/wake_sequence.dat doc/plots/wake_sequence.gp
 	gnuplot -c doc/plots/wake_sequence.gp $< $@
 
-doc/corners.png: doc/data/corners_run_f.dat doc/plots/corners.gp
+doc/corners.png: doc/data/corners_run_i2.dat doc/plots/corners.gp
 	gnuplot -c doc/plots/corners.gp $< $@
 
 $(SWEEP)_charge.dat $(SWEEP)_map.dat &: $(SWEEP).csv doc/plots/model_sweep.tcl

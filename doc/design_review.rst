@@ -366,26 +366,30 @@ the part that would show it does not exist yet.
        gear cut a sample to 88 s but still stalls at slow, so it is not used
        (``doc/failures.md``).
      - ``doc/simulation_cost.md``; the CI run's time
-     - open: the merged units cut a time point by about 16 % but were taken out
-       with the redraw of case 34; ``channel_cost`` in ``signoff/pending``
+     - open: a sample costs 0.84 of commit 5798f83's (368 against 439 s of CPU,
+       side by side), and runs I and I2 took 82 and 81 minutes; second-order gear stalls at
+       slow, -40 C; ``channel_cost`` in ``signoff/pending``
    * - 34
      - ``mc_dir`` at slow, 85 C has no margin: samples 8 and 12 each lose a dark
        edge because stage AB never rises (peak difference 9.66 and -10.09 mV,
        theta 8.0 mV with a sigma of 1.19 mV, a dark margin of 2.4 sigma).
        Any change that redraws the mismatch risks 3 misses in 40.
      - serious
-     - None taken yet.
-     - ``edge_block`` with 40 samples (offline); ``mc_dir``
-     - open: after a redraw (run H) 37 of 40 at 85 C, so every change to the
-       device list waits for the margin; ``edge_margin`` in ``signoff/pending``
+     - Pair inputs of 30.6 um2 and twice the mirror area, so the receptor node
+       is lighter and the spread stays near 1 mV; a threshold of four units
+       against a 1:10 rectifier.
+     - ``edge_block`` with 40 samples (``make edge_margin``, offline); ``mc_dir``
+     - covered: dark margin 4.2 sigma at slow, 85 C over 40 samples
+       (``doc/block_benches.md``); ``mc_dir`` 40 of 40 at -40 C and 39 of 40 at
+       85 C (runs I and I2)
    * - 35
      - The ``mc_dir`` deck of samples 8 and 12 at ff, 85 C loses two edges in
        each sample, at 1.32 V and at 1.08 V; no run certifies the yield at fast.
      - medium
      - ``make mc_fast`` runs the 40 samples at ff, 1.08 V, 85 C outside CI.
      - ``make mc_fast`` (offline)
-     - not run in this state: the target exists, and its 40 samples take about
-       30 minutes on 8 cores
+     - open: not run on this design for lack of machine time (``edge_margin``
+       in ``signoff/pending``)
    * - 36
      - Y is driven below the substrate at every ON-set: as EB falls, the 360 fF
        coupling capacitor takes Y to -0.77 to -0.97 V, the OFF sink's drain

@@ -21,7 +21,7 @@ plot data using 0:2:xtic(1) with boxes lc rgb "#1f4e79" notitle, \
 
 # Least preferred charge of the drawn core against its row
 set title "core_pair (drawn core alone)"
-set label "run F; make datasheet_plots (doc/plots/corners.gp)" at screen 0.99, screen 0.02 right font "Sans,7" tc rgb "#888888"
+set label "run I2; make datasheet_plots (doc/plots/corners.gp)" at screen 0.99, screen 0.02 right font "Sans,7" tc rgb "#888888"
 set ylabel "least preferred charge (pC)"
 set yrange [0:3]
 plot data using 0:3:xtic(1) with boxes lc rgb "#1f4e79" notitle, \

@@ -46,71 +46,75 @@ SystemVerilog, which runs with the transistors through ngspice's `d_cosim`.
 
 ## Results
 
-The figures below come from one run, G: `.ci/run` on a clean clone of commit
-f14cd75 on 2026-12-21, with an empty HOME and CI=true, on 8 cores. Both
+The figures below come from one run, I2: `.ci/run` on a clean clone of commit
+f1166bb on 2026-12-22, with an empty HOME and CI=true, on 8 cores. Both
 `signoff run signoff/ue_core.toml` and `signoff run signoff/umbraedge.toml`
 ended SIGNOFF PASS: every row was met, the three planted faults of the channel
-and the one of the core were caught, and `.ci/run` exited 0. The open items in
-`signoff/pending` are budgets of the plan, not rows. Every figure of the rows
-that run F also had is the same as in run F. The circuits and configurations
-are still those of run G; what changed since is in the tests, the documents, the
-Makefile and what some benches print, and that state was not run through
-`.ci/run` as a whole. The core was simulated from its extraction (ue_core drawn); the receptors,
-edge stages and bias generator from the schematic with junction areas and
-estimated wire loads. Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V,
--40 C; fast is ff, 1.32 V, 85 C.
+and the one of the core were caught, and `.ci/run` exited 0 after 81 minutes
+(4838 s). The open items in `signoff/pending` are budgets of the plan
+and the project's own aims, not rows. The run before it, I, on commit f872bc7
+with the same circuits, gave the same figure on every transistor row; its
+model's parameter bench stopped at fast, which commit f1166bb mended. The core
+was simulated from its extraction (ue_core drawn); the receptors, edge stages
+and bias generator from the schematic with junction areas and estimated wire
+loads. Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is
+ff, 1.32 V, 85 C.
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
 | func_typ: edges right of 4 (100 us, 1 nA) | at least 4 | 4 | | | met |
-| func_typ: null over preferred charge | at most 0.10 | 0.0005 | | | met |
+| func_typ: null over preferred charge | at most 0.10 | 0.0004 | | | met |
 | dir_slow: edges right of 4 (500 us, 100 pA) | at least 4 | 4 | 4 | 4 | met |
-| dir_slow: null over preferred charge | at most 0.10 | 0.0003 | 0.0003 | 0.036 | met |
+| dir_slow: null over preferred charge | at most 0.10 | 0.0001 | 0.0002 | 0.0054 | met |
 | dir_fast: edges right of 4 (20 us, 1 nA) | at least 4 | 4 | 4 | 4 | met |
-| dir_fast: null over preferred charge | at most 0.10 | 0.0006 | 0.0006 | 0.0065 | met |
-| mc_dir: share of 40 samples right on all 4 edges (100 us, 100 pA) | at least 0.95 | | 1.0 (40 of 40) at -40 C and 0.95 (38 of 40) at 85 C | | met |
+| dir_fast: null over preferred charge | at most 0.10 | 0.0005 | 0.0005 | 0.0027 | met |
+| mc_dir: share of 40 samples right on all 4 edges (100 us, 100 pA) | at least 0.95 | | 1.0 (40 of 40) at -40 C and 0.975 (39 of 40) at 85 C | | met |
 | wake: power-down release to VALID (us) | at most 1000 | 672.5 | 672.5 | 672.5 | met |
 | wake: motion pulses after VALID | at most 0 | 0 | 0 | 0 | met |
-| pd_current: supply current in power-down (nA) | at most 100 | 12.0 | 10.2 | 52.4 | met |
-| active_current: supply current, valid, 1 nA (uA) | at most 1.5 | 0.440 | | | met |
-| mark: edges right of 4, two-edge mark at 2T + 100 us (20 us, 1 nA) | at least 4 | 4 (null 0.0008) | 4 (null 0.0006) | 4 (null 0.0086) | met |
-| offset_dir: edges right of 4, stages 3.5 mV apart (100 us, 100 pA) | at least 4 | | 4 (null 0.0005) | | met |
-| c20 (stretch): edges right of 4 at 20 %, 1 nA | at least 4 | 4 | | | met |
-| c20 (stretch): edges right of 4 at 20 %, 100 pA | at least 4 | 0 | | | missed, as the review expected |
+| pd_current: supply current in power-down (nA) | at most 100 | 11.8 | 10.5 | 54.0 | met |
+| active_current: supply current, valid, 1 nA (uA) | at most 1.5 | 0.433 | | | met |
+| mark: edges right of 4, two-edge mark at 2T + 100 us (20 us, 1 nA) | at least 4 | 4 (null 0.0008) | 4 (null 0.0006) | 4 (null 0.0028) | met |
+| offset_dir: edges right of 4, stages 3.5 mV apart (100 us, 100 pA) | at least 4 | | 4 (null 0.0004) | | met |
+| c20 (stretch): edges right of 4 at 20 %, 1 nA and 100 pA | at least 4 | not measured | | | not measured: ngspice stopped on signal 11 |
 | seq_tb: failures of the sequencer's testbench | at most 0 | 0 | | | met |
 | seq_tb: outputs unknown after reset | at most 0 | 0 | | | met |
 | seq_flow: worst setup slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 2999.3 | | | met |
 | seq_flow: worst hold slack (ns) | at least 0 | 0.094 | | | met |
 | seq_flow: violations after detailed routing | at most 0 | 0 | | | met |
-| core_pair (drawn core alone): least preferred charge (pC) | at least 1 | 1.88 | 1.39 | 2.17 | met |
-| core_pair: null over preferred charge | at most 0.1 | 0.0007 | 0.0006 | 0.019 | met |
-| model_agree: model against transistors, preferred charge (%) | at most 15 | 1.73 | 1.87 | 0.42 | met |
-| model_2ms (stretch): model, all four edges right at 2 ms, 100 pA | at least 1 | 1 | 1 | 0 | missed at fast |
+| core_pair (drawn core alone): least preferred charge (pC) | at least 1 | 1.98 | 1.47 | 2.20 | met |
+| core_pair: null over preferred charge | at most 0.1 | 0.0004 | 0.0004 | 0.0035 | met |
+| core_pair: Y's lowest value as EB falls (V) | at least -0.3 | -0.13 | -0.13 | -0.14 | met |
+| model_agree: model against transistors, preferred charge (%) | at most 15 | 3.74 | 8.64 | 2.00 | met |
+| model_2ms (stretch): model, all four edges right at 2 ms, 100 pA | at least 1 | 1 | 1 | 1 | met |
+
+Y's lowest value in the channel's direction, mark and offset benches, the burst
+of E after the power-down release included, was -0.12 V at typical, -0.15 V at
+slow and -0.14 V at fast (run I).
 
 The model's rows compare the Verilog-A model with the transistor channel
-(`doc/model.md`). At fast the model misses the 2 ms stretch row: its ON memory
-lasts 360 us there, well short of the 550 us that the plan asks of the model at
-2 ms. The mark, offset_dir and core_pair rows are the project's own; every other row is the specification's. The rows that are missed or not built are listed, with
+(`doc/model.md`). With the ON sink's foot the model's ON memory lasts 988 us at
+fast, so the 2 ms stretch row is now met at every corner. The c20 stretch rows
+were not measured in runs I and I2: ngspice stopped on signal 11 at the start of
+that deck's transient both times (`signoff/pending`). The mark, offset_dir and core_pair rows are the project's own; every other row is the specification's. The rows that are missed or not built are listed, with
 their reasons, in `signoff/pending`. The block benches' figures at every corner,
 the edge stage's mismatch run and the crossed corners are in
 `doc/block_benches.md`. The sequencer's flow runs at the kit's Liberty corners
 (ss 1.08 V 125 C and ff 1.32 V -40 C), which the analog corners do not set
 (`doc/seq_flow.md`).
 
-`mc_dir` starts from the channel's operating point since run F. signoff
-notes that this operating point, like those of the other channel benches, was
-reached only by ngspice's fallback, so the first edge comes 0.3 ms after the
-start. Its draws changed with the bias generator's netlist (one device fewer), so its
-samples are not those of run E. At 85 C samples 8 and 12 each missed one dark
-edge: neither output pulsed and neither cell sank more than 0.0004 pC, so the
-edge was lost rather than reported the wrong way. Two misses of 40 is exactly
-the row's limit, which is the thin margin at 85 C that the plan expected
-(peak difference about 2 sigma above theta).
+`mc_dir` starts from the channel's operating point. signoff notes that this
+operating point, like those of the other channel benches, was reached only by
+ngspice's fallback, so the first edge comes 0.3 ms after the start. Its draws
+changed with the edge stage's new device list, so its samples are not those of
+run G. At 85 C sample 24 missed the left dark edge: stage BC never rose, since
+B - C rested at +1.1 mV and the edge took it only to -11.4 mV, short of that
+stage's threshold on that side. Neither output pulsed, so the edge was lost
+rather than reported the wrong way. The edge stage's mismatch is in
+`doc/block_benches.md`.
 
-The drawn core measures 10,020 um2 (`ue_core.area_um2`) and carries 583 fF of
-extracted wiring capacitance (`ue_core.wiring_fF`), about 94 fF of it on each of
-X_AB and X_BC and 63 fF on each of Y_AB and Y_BC. DRC (the kit's KLayout deck)
-is clean and LVS matches (run G).
+The drawn core measures 10,131 um2 (`ue_core.area_um2`) and carries 584 fF of
+extracted wiring capacitance (`ue_core.wiring_fF`). DRC (the kit's KLayout
+deck) is clean and LVS matches (run I2).
 
 CI's time, run by run, and what a channel run spends it on are in `doc/ci_history.md`
 and `doc/simulation_cost.md`.
@@ -189,7 +193,7 @@ RST_PR, EN, EN_DET, PD, MR and ML are active high; M_R and M_L rest high.
 |---|---|---|
 | ue_channel | VDDA VSSA PD IREF PHA PHB PHC RST_PR EN_DET MR ML SR SL | analog top of one channel |
 | ue_pr | VDDA VSSA PH RST EQ VBN | logarithmic receptor: pMOS diode load on PH, reset switch to the bus EQ, reset sink on EQ |
-| ue_edge | VDDA VSSA PD INP INN IND E EB VBN VBP | E high while abs(INP - INN) exceeds theta (5.4 mV at slow, 7.9 mV at slow and 85 C, 7.0 mV at fast); IND is a dummy gate that evens the receptors' loads |
+| ue_edge | VDDA VSSA PD INP INN IND E EB VBN VBP | E high while abs(INP - INN) exceeds theta (about 5.5 mV at slow and 8.0 mV at slow and 85 C, means of 40 mismatch samples); IND is a dummy gate that evens the receptors' loads |
 | ue_ondet | VDDA VSSA E X K CLR VBN_ON VBN_OFF EN VBP_M | ON-set memory: a pulse of about 4 us on K from each rising E fills the 600 fF MIM capacitor X, one biased nMOS sink empties it and clamps it while EN is low, CLR (the other location's K) clears it |
 | ue_offdet | VDDA VSSA EB Y VBN_OFF EN VBP_M | OFF-set pulse: the same on EB |
 | ue_corr | VDDA VSSA X Y M S MR VBP_M EN | ratioed pull-up I_R on M, nMOS stack gated by X and Y returning to S, squaring inverter to MR |
@@ -241,8 +245,8 @@ The two edges of a narrow mark must be far enough apart, or the trailing edge
 correlates with the OFF pulse that the leading edge left at the far location,
 and the null cell fires. The least spacing is about 2T + W_off', where T is the
 transit time between neighbouring receptors, plus the receptors' settling tail
-after the edge. W_off' is 51 us at slow and fast and 59 us at typical (the
-model's parameter bench on the drawn core's extraction), and the `mark` bench checks a
+after the edge. W_off' is 52 us at slow and fast and 60 us at typical (the
+model's parameter bench on the drawn core's extraction, run I2), and the `mark` bench checks a
 two-edge mark at 2T + 100 us in both directions at 20 us, 1 nA. With slow
 receptors the tail dominates: at 500 us transit, edges 0.6 to
 1.1 ms apart gave null charge near the preferred in the review's timing model.

@@ -19,9 +19,11 @@ measures stage ab. Theta is abs(VA - VB) where E rises (and, "off", where it
 falls back) on slow ramps of each sign. The peak is the largest abs(VA - VB) of a
 40 % edge at 100 pA and 100 us transit, each receptor ramping over 20 us; the
 margin is the peak less theta of that sign. C_PH comes from A's dark step at
-60 pA. "Now" is the stage in use: the first landed stage with five tail units
-instead of four (theta about 0.8 of before) and its pMOS loads and copies
-(120 um2) and nMOS copy stacks (2u x 40u) twice as large. "Before" is the first
+60 pA. The stage in use has smaller pair inputs and larger mirrors than any
+in this table, and its figures are the means of the mismatch runs below. "Now"
+in this table is the stage of commits 07ada34 to 5798f83: the first landed stage
+with five tail units instead of four (theta about 0.8 of before) and its pMOS
+loads and copies (120 um2) and nMOS copy stacks (2u x 40u) twice as large. "Before" is the first
 landed stage; "after" is the stage of commit bbab41d (pair inputs of 20 um2,
 larger mirrors and threshold sink), all on this bench. The "after" stage was
 taken out again because its longer mirror stacks made every channel deck about
@@ -52,8 +54,44 @@ pair's V_DS at fast, 60 pA is 172 mV.
 
 ### Mismatch of the threshold
 
-40 fixed seeds of `edge_block` at slow, at -40 C and at 85 C, on the stage in
-use ("now"): `signoff sim offline/umbraedge_offline.toml edge_block --corner
+The stage in use has pair inputs of 30.6 um2, pMOS loads and copies of 238 um2,
+nMOS copy stacks of 4u x 40u and a threshold of four VBN units against a 1:10
+rectifier ("Thin dark margin at 85 C" in `doc/failures.md`). Its 40 fixed seeds
+at slow, -40 C and 85 C come from `signoff sim offline/umbraedge_offline.toml
+edge_block --corner slow --samples 40`, run on 2026-12-22 on the cells of commit
+f872bc7 with two differences: S1 carried 11 fF and the deck ran gear of order 2,
+which was tried for its cost and not kept (Cost of a channel run). A 1 us later
+E moves theta on these ramps by about 0.03 mV, and the receptors' peaks do not
+depend on it. The 40 samples at fast and a run of the final cells with backward
+Euler were started and stopped unfinished, for lack of machine time.
+
+| figure | -40 C | 85 C |
+|---|---|---|
+| theta pos / neg, mean (mV) | 5.30 / 5.67 | 7.79 / 8.21 |
+| sigma of theta, pos / neg (mV) | 1.05 / 1.05 | 1.04 / 1.05 |
+| theta off pos / neg, mean (mV) | 3.95 / 4.10 | 5.65 / 5.76 |
+| stage offset, sigma (mV) | 0.91 | 0.91 |
+| peak dark, mean and sigma (mV) | 10.77, 0.61 | 12.61, 0.58 |
+| peak bright, mean and sigma (mV) | 12.48, 0.71 | 14.50, 0.60 |
+| dark margin (peak less theta pos), mean and sigma (mV) | 5.46, 1.16 | 4.82, 1.14 |
+| dark margin, least of 40 (mV) | 3.12 | 2.63 |
+| mean dark margin over sigma of theta | 5.2 | 4.6 |
+| mean dark margin over its own sigma | 4.7 | 4.2 |
+| bright margin, mean and least (mV) | 6.82, 4.62 | 6.28, 3.98 |
+| stages high at rest, of 80 | 0 | 0 |
+
+The dark peak at slow, 85 C rose from 11.2 to 12.6 mV and the sigma of theta
+fell from 1.19 to 1.04 mV, so the dark margin went from 2.4 to 4.2 sigma. A dark
+edge moving the other way meets the other sign's theta, which is 0.4 mV higher
+on average. Against it the dark margin at 85 C is 4.4 mV, about 3.7 sigma, and
+that is the side on which `mc_dir` lost one edge of 40 samples at 85 C in runs
+I and I2 (sample 24, stage BC, its peak 11.4 mV). Before this change, 24
+samples of the stage with the present pair and mirrors but without its
+power-down changes, with backward Euler and no capacitor on S1, gave a dark
+margin of 5.07 mV with a sigma of 1.18 mV at slow, 85 C.
+
+The stage of commits 07ada34 to 5798f83, 40 fixed seeds of `edge_block` at slow,
+at -40 C and at 85 C ("now" above): `signoff sim offline/umbraedge_offline.toml edge_block --corner
 slow --samples 40`, the second with `--at temp=85`, run on 2026-12-20 on the
 cells of this change (the edge stage is that of commit 07ada34). The bench
 feeds the stages from its own reference devices, so VBN_OFF plays no part.

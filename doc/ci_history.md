@@ -21,6 +21,9 @@ machine has run 7 to 11 % slower than the developers' machines.
 | G | f14cd75 | 112 | the Verilog-A model, its parameter benches and its planted fault (about 70 CPU minutes); about 6 minutes of a side job |
 | landing | 5798f83 | 93 (5557 s) | as run G, without loading the compiled model into the transistor decks |
 | H | d722fe2 | stopped after 73 | parallel units merged, EB's fall starved, the ON sink's foot and the stack's bleed: the core's configuration passed, ``mc_dir`` gave 37 of 40 at 85 C, and the run was stopped before the channel's last benches and faults |
+| landing | 200d74d | 116 (6978 s) | the circuits of commit 5798f83 |
+| I | f872bc7 | 82 (4940 s) | this design: the edge stage with the smaller pair and larger mirrors, the wake-up changes, and the cells of run H; the core's configuration passed, the channel's failed only at `model_agree` at fast, whose parameter bench stopped, and its planted fault with it; offline block benches at nice 19 shared the machine throughout and finished almost nothing |
+| I2 | f1166bb | 81 (4838 s) | the model's parameter bench mended |
 
 ## Where the time goes
 

@@ -648,9 +648,15 @@ are from schematic simulation unless an entry says otherwise.
   threshold of four VBN units against a 1:10 rectifier instead of one unit
   against 2:5. The receptor node loses about 50 fF, the dark peak at slow,
   85 C rises from 11.5 to 12.6 mV, and the input-referred spread stays near
-  1 mV. Over 40 samples of ``edge_block`` the dark margin is now about 4.3
+  1 mV. Over 40 samples of ``edge_block`` the dark margin is now about 4.2
   sigma at slow, 85 C and 4.7 sigma at -40 C (Block bench figures,
-  "Mismatch of the threshold").
+  "Mismatch of the threshold"), and ``mc_dir`` gave 40 of 40 at -40 C and 39
+  of 40 at 85 C (runs I and I2).
+- Still thin: ``mc_dir``'s sample 24 at 85 C lost its left dark edge. Stage BC
+  never rose, because B - C rested at +1.1 mV and the edge took it only to
+  -11.4 mV, short of that stage's threshold on that side. A dark edge moving
+  from C to A meets the negative threshold, which is 0.4 mV higher on average
+  than the positive one, so its margin is about 3.7 sigma rather than 4.2.
 - On the way: a stage with 19.6 um2 pair inputs, built beside this one and not
   kept, gave a larger dark
   peak (14.4 mV) but leaves the rest offset at -40 C at about 3.2 sigma of the
@@ -698,3 +704,15 @@ are from schematic simulation unless an entry says otherwise.
   threshold by a minimum nMOS in power-down; the second dummy sits on VDDA. The
   same scan (one run, ``dir_fast`` at fast) then gives at most 0.29 V above
   VDDA, at the switch node, and the receptors' stacks stay below VDDA.
+
+## c20 stopped on signal 11
+
+- Failed: in runs I and I2, and in a ``signoff sim`` of ``c20`` at typical on
+  the same commit, ngspice stopped on signal 11 at the start of the deck's
+  transient, so the two c20 stretch rows were not measured.
+- Cause: not found. It looks like the overrun of "A heap overrun in ngspice
+  with logic bridges and backward Euler", which the new edge stage's netlist
+  lands somewhere that matters. The same deck, run by ngspice directly with
+  MALLOC_MMAP_THRESHOLD_ at 32768, 4096 and 1024, ran past that point for
+  90 s each and was stopped there.
+- Fix: none yet; the rows stay listed in ``signoff/pending``.

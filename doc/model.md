@@ -103,52 +103,46 @@ corner, and `make model_sweep` records the sweep at typical in
 
 ## Results
 
-Run M: `signoff sim signoff/umbraedge.toml model_agree --corner C` at each
-corner and `make model_sweep` at typical, on 2026-12-21, on the model and the
-parameter benches as first committed. The transistor side is the channel with
-`ue_core` from its extraction and the receptors, edge stages and bias generator
-from the schematic, started awake.
+Run I2: `.ci/run` on a clean clone of commit f1166bb on 2026-12-22, whose
+channel configuration runs `model_agree` and `model_sweep` at each corner. The
+transistor side is the channel with `ue_core` from its extraction and the
+receptors, edge stages and bias generator from the schematic, started awake.
 
 | edge (100 us, 1 nA, 40 %) | typical, transistors / model (pC) | slow | fast |
 |---|---|---|---|
-| right, bright | 1.938 / 1.971 | 1.440 / 1.467 | 2.224 / 2.232 |
-| right, dark | 1.937 / 1.971 | 1.440 / 1.467 | 2.223 / 2.232 |
-| left, bright | 1.950 / 1.971 | 1.452 / 1.467 | 2.232 / 2.232 |
-| left, dark | 1.949 / 1.971 | 1.451 / 1.467 | 2.231 / 2.232 |
-| charge_err_pct | 1.73 | 1.87 | 0.42 |
+| right, bright | 1.974 / 2.048 | 1.468 / 1.594 | 2.210 / 2.254 |
+| right, dark | 1.974 / 2.047 | 1.469 / 1.595 | 2.209 / 2.253 |
+| left, bright | 1.980 / 2.047 | 1.477 / 1.593 | 2.215 / 2.253 |
+| left, dark | 1.979 / 2.048 | 1.477 / 1.595 | 2.213 / 2.254 |
+| charge_err_pct | 3.743 | 8.641 | 2.003 |
 
-Every edge was reported in the right direction by both. The model runs about
-1.5 % high at typical and slow. Its own pulse carries about 1.3 % more than
-i_r times w_off (the swing of M's 10 fF and the stack's turn-off), and the
-parameter bench's pulse (q_pref, 1.945 pC at typical) carries 0.4 % more than a
-right edge of the channel.
+Every edge was reported in the right direction by both. The model runs high at
+every corner, most at slow (8.6 %, against 1.9 % before the edge stage and
+detectors changed in this run); why it grew at slow was not studied.
 
 The parameters of the same runs:
 
 | parameter | typical | slow | fast |
 |---|---|---|---|
-| n_ut (mV) | 41.07 | 33.92 | 45.22 |
-| v_ph (V) | 0.855 | 0.646 | 1.095 |
-| c_ph (fF) | 495 | 510 | 526 |
-| theta_on / theta_off (mV) | 6.83 / 5.14 | 5.42 / 4.14 | 6.90 / 5.14 |
-| edge_gain (1/V) | 1.76e5 | 2.51e5 | 6.10e4 |
-| t_edge (us) | 5.91 | 5.39 | 6.42 |
-| w_off (us) | 59.3 | 51.3 | 51.3 |
-| i_r (nA) | 32.8 | 28.2 | 43.0 |
-| y_peak / y_th (V) | 1.074 / 0.401 | 0.975 / 0.528 | 1.168 / 0.285 |
-| w_on (us) | 1650 | 2469 | 360 |
-| x_peak (V) | 1.210 | 1.090 | 1.323 |
-| t_k (us) | 3.04 | 3.13 | 2.56 |
-| t_clear (ns) | 17.7 | 30.4 | 8.2 |
-| y_dip (V) / t_y_rec (us) | -0.876 / 0.95 | -0.887 / 0.76 | -0.792 / 1.12 |
+| n_ut (mV) | 41.10 | 33.92 | 45.42 |
+| v_ph (V) | 0.855 | 0.646 | 1.077 |
+| c_ph (fF) | 442 | 455 | 455 |
+| theta_on / theta_off (mV) | 7.04 / 5.16 | 5.58 / 4.18 | 5.95 / 3.93 |
+| edge_gain (1/V) | 1.88e+05 | 2.62e+05 | 1.03e+05 |
+| t_edge (us) | 7.57 | 6.63 | 7.78 |
+| w_off (us) | 60.1 | 52.0 | 52.1 |
+| i_r (nA) | 32.8 | 28.2 | 42.4 |
+| y_peak / y_th (V) | 1.070 / 0.390 | 0.972 / 0.520 | 1.162 / 0.270 |
+| w_on (us) | 2202 | 3119 | 988 |
+| x_peak (V) | 1.215 | 1.093 | 1.330 |
+| t_k (us) | 4.38 | 4.57 | 3.48 |
+| t_clear (ns) | 17.8 | 30.0 | 10.7 |
+| y_dip (V) / t_y_rec (us) | -0.113 / 11.38 | -0.090 / 12.14 | -0.137 / 9.06 |
 
-The sweep at typical gave all four edges right at 46 of 49 points, and
-model_2ms reads 1; the datasheet plots it. CI's run G (`.ci/run` on commit
-f14cd75) gave the same model_agree figures, and model_2ms read 1 at typical and
-slow and 0 at fast, where W_on' is 360 us, short of the 550 us that the plan
-asks of the model at 2 ms. In run G the planted fault gave 201 % at typical,
-230 % at slow and 177 % at fast. With the planted fault
+The sweep at typical and model_2ms are in the datasheet. In run I2 model_2ms
+read 1 at all three corners: with the ON sink's foot, W_on' at fast is 988 us,
+above the 550 us that the plan asks of the model at 2 ms. With the planted fault
 `model_off_capacitor` (two of the BC OFF capacitor's six units drawn as
-dummies), model_agree at typical read 201 %: the transistors' left edges fell
-to 0.655 pC while the model, which takes its detectors from the AB half, stayed
-at 1.97 pC.
+dummies), model_agree read 209 % at typical, 250 % at slow and 190 % at fast in
+run I2: at typical the transistors' left edges fell to 0.665 pC while the
+model, which takes its detectors from the AB half, stayed at 2.06 pC.
