@@ -176,8 +176,8 @@ proc params::receptor_edge {data marks} {
 
         # gain between 10 and 90 % of E on the rising ramp
         # The input's change over E's rise is the ramp's slope just before it times
-        # the rise time: E's own rise kicks the receptors back by some 10 uV, more than
-        # the ramp moves them in that time.
+        # the rise time: E's own rise kicks the receptors back by about 18 uV at
+        # fast, more than the ramp moves them in that time.
         set low [first $t $e [expr {0.1 * $vdda}] rise $start $middle "E_AB at 10 % on the $sign ramp"]
         set high [first $t $e [expr {0.9 * $vdda}] rise $low $middle "E_AB at 90 % on the $sign ramp"]
         set before [expr {max($start, $low - 20e-6)}]
