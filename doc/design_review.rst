@@ -25,7 +25,8 @@ changed once more, to start awake from the channel's operating point; that last
 version was not given to a reviewer.
 
 Cases 33 to 40 were measured in simulations of commit 5798f83 and in its
-checkout, and case 41 was found while building the fix for case 36. None of
+checkout, case 41 was found while building the fix for case 36, and case 42
+in the fix for case 35's run. None of
 them changed the architecture, so none went to a reviewer.
 
 Status words: *covered* means the named bench runs in ``signoff run`` and its
@@ -456,3 +457,12 @@ the part that would show it does not exist yet.
      - open: in that scan at most 0.29 V above VDDA and -0.14 V on Y, and Y's
        lowest value in ``func_typ`` at slow is -0.14 V; the other benches and
        corners were not scanned (``wake_junctions`` in ``signoff/pending``)
+   * - 42
+     - Found by ``make mc_fast`` on this design: at ff, 85 C, 1.08 V, 6 of 37
+       measured samples got an edge wrong, most of them with both cells
+       pulsing and the null cell sinking the full charge (samples 8, 20, 26,
+       35, 38 and 40); 3 samples timed out while CI shared the machine.
+     - serious
+     - None yet; the cause was not studied.
+     - ``make mc_fast`` (offline)
+     - open (``edge_margin`` in ``signoff/pending``)

@@ -110,7 +110,9 @@ run G. At 85 C sample 24 missed the left dark edge: stage BC never rose, since
 B - C rested at +1.1 mV and the edge took it only to -11.4 mV, short of that
 stage's threshold on that side. Neither output pulsed, so the edge was lost
 rather than reported the wrong way. The edge stage's mismatch is in
-`doc/block_benches.md`.
+`doc/block_benches.md`. Outside CI, the same 40 samples at ff, 1.08 V, 85 C
+(`make mc_fast`) gave only 31 of 37 measured samples right, most misses with
+both cells pulsing; this is open (`signoff/pending`).
 
 The drawn core measures 10,131 um2 (`ue_core.area_um2`) and carries 584 fF of
 extracted wiring capacitance (`ue_core.wiring_fF`). DRC (the kit's KLayout
@@ -176,7 +178,7 @@ the block benches are not part of CI.
 renews its picture. Two runs stay outside CI, in `offline/`: `make crossed` runs
 every block bench at the crossed corners, and `make core_block CORNER=slow` the
 drawn core's inhibit cases. `make mc_fast` runs the 40 mismatch samples of
-`mc_dir` at ff, 1.08 V, 85 C (about 30 minutes on 8 cores), and `make
+`mc_dir` at ff, 1.08 V, 85 C (about 40 minutes on 8 cores), and `make
 edge_margin` the edge stage's 40 mismatch samples at slow, -40 C and 85 C, and at
 fast (`doc/block_benches.md`).
 `signoff run signoff/umbraedge.toml` runs every bench at every corner and judges

@@ -90,6 +90,20 @@ samples of the stage with the present pair and mirrors but without its
 power-down changes, with backward Euler and no capacitor on S1, gave a dark
 margin of 5.07 mV with a sigma of 1.18 mV at slow, 85 C.
 
+### The channel's mismatch at ff, 85 C, 1.08 V
+
+`make mc_fast` runs `mc_dir`'s 40 samples at ff, 1.08 V, 85 C with bcs
+capacitors. Run on 2026-12-22 on commit a4f2c90, started at nice 19 while run
+I2 shared the machine: 31 of 37 samples were right on all four edges and 6
+were not, and 3 samples (1, 4 and 5) were stopped by signoff's 30-minute limit,
+starved by the CI run, so they have no figure. The aim is at least 38 of 40.
+Unlike the lost edges at slow, most misses here report an edge the wrong way,
+with both cells pulsing: samples 8 (right dark), 20, 26 and 40 (left dark)
+and 35 (right bright, 1.51 against 1.57 pC). Sample 38 pulsed both cells on
+both right edges (null ratio 0.105) and lost both left edges. Why was not
+studied; a second ON-set of one stage after the far stage's (the review's case
+24) would give such a pattern.
+
 The stage of commits 07ada34 to 5798f83, 40 fixed seeds of `edge_block` at slow,
 at -40 C and at 85 C ("now" above): `signoff sim offline/umbraedge_offline.toml edge_block --corner
 slow --samples 40`, the second with `--at temp=85`, run on 2026-12-20 on the

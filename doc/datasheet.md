@@ -272,6 +272,9 @@ the results above miss or only just meet.
   it meets the row of 100 nA. Of it, 10 nA is the host's reference.
 - mc_dir at 85 C gave 39 of 40 samples. A dark edge moving from C to A has a
   margin of about 3.7 sigma over the threshold at slow, 85 C.
+- At ff, 85 C, 1.08 V, mismatch is not yet under control: 31 of 37 measured
+  samples of `mc_dir` were right (`make mc_fast`, outside CI), and most misses
+  reported an edge the wrong way.
 - One `mc_dir` sample costs about 6 minutes of CPU, and CI takes about 80
   minutes on 8 cores, against the aim of 30.
 - c20 (stretch) was not measured in run I2: ngspice stopped on signal 11 at the

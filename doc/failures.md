@@ -716,3 +716,14 @@ are from schematic simulation unless an entry says otherwise.
   MALLOC_MMAP_THRESHOLD_ at 32768, 4096 and 1024, ran past that point for
   90 s each and was stopped there.
 - Fix: none yet; the rows stay listed in ``signoff/pending``.
+
+## Wrong directions at ff, 85 C, 1.08 V
+
+- Failed: ``make mc_fast`` (``mc_dir``'s 40 samples at ff, 1.08 V, 85 C) on
+  this design gave 31 of 37 measured samples right, against an aim of 38 of
+  40. Five samples reported one edge the wrong way with both cells pulsing, and
+  one pulsed both cells on both right edges and lost both left edges. Three
+  samples were stopped by the 30-minute limit while a CI run shared the machine.
+- Cause: not studied yet.
+- Fix: none yet (``edge_margin`` in ``signoff/pending``, review case 42).
+
