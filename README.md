@@ -178,7 +178,7 @@ the block benches are not part of CI.
 renews its picture. Two runs stay outside CI, in `offline/`: `make crossed` runs
 every block bench at the crossed corners, and `make core_block CORNER=slow` the
 drawn core's inhibit cases. `make mc_fast` runs the 40 mismatch samples of
-`mc_dir` at ff, 1.08 V, 85 C (about 40 minutes on 8 cores), and `make
+`mc_dir` at ff, 1.08 V, 85 C (about 30 minutes on 8 cores), and `make
 edge_margin` the edge stage's 40 mismatch samples at slow, -40 C and 85 C, and at
 fast (`doc/block_benches.md`).
 `signoff run signoff/umbraedge.toml` runs every bench at every corner and judges
