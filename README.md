@@ -54,7 +54,9 @@ and the one of the core were caught, and `.ci/run` exited 0 after 81 minutes
 (4838 s). The open items in `signoff/pending` are budgets of the plan
 and the project's own aims, not rows. The run before it, I, on commit f872bc7
 with the same circuits, gave the same figure on every transistor row; its
-model's parameter bench stopped at fast, which commit f1166bb mended. The core
+model's parameter bench stopped at fast, which commit f1166bb mended. The
+commits after f1166bb change documents, plots, the recorded model sweep and one
+comment, and were not run through `.ci/run` as a whole. The core
 was simulated from its extraction (ue_core drawn); the receptors, edge stages
 and bias generator from the schematic with junction areas and estimated wire
 loads. Corners: typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C; fast is
