@@ -90,6 +90,11 @@ samples of the stage with the present pair and mirrors but without its
 power-down changes, with backward Euler and no capacitor on S1, gave a dark
 margin of 5.07 mV with a sigma of 1.18 mV at slow, 85 C.
 
+A second set of 40 seeds of `mc_dir` at slow, 85 C (`signoff sim
+signoff/umbraedge.toml mc_dir --corner slow --at temp=85 --samples 40 --seed
+1000`, commit 6442253, 2026-12-22) gave 40 of 40 right, against 39 of 40 on
+CI's seeds.
+
 ### The channel's mismatch at ff, 85 C, 1.08 V
 
 `make mc_fast` runs `mc_dir`'s 40 samples at ff, 1.08 V, 85 C with bcs
