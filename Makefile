@@ -48,7 +48,7 @@ mc_fast: rtl layout
 	signoff sim $(OFFLINE) mc_dir --corner ff_hot_low --at temp=85 --samples 40 --out build/signoff/mc_fast
 
 # Outside CI: the edge stage's mismatch over 40 samples at slow, -40 C and 85 C,
-# and at fast (about 15 minutes on 8 cores)
+# and at fast (a sample took about 4 minutes of CPU at slow, 85 C)
 edge_margin: rtl layout
 	signoff sim $(OFFLINE) edge_block --corner slow --samples 40 --out build/signoff/edge_margin_slow
 	signoff sim $(OFFLINE) edge_block --corner fast --samples 40 --out build/signoff/edge_margin_fast
