@@ -26,8 +26,8 @@ version was not given to a reviewer.
 
 Cases 33 to 40 were measured in simulations of commit 5798f83 and in its
 checkout, case 41 was found while building the fix for case 36, and case 42
-in the fix for case 35's run. None of
-them changed the architecture, so none went to a reviewer.
+in the fix for case 35's run; case 43 was found in a reading of the documents.
+None of them changed the architecture, so none went to a reviewer.
 
 Status words: *covered* means the named bench runs in ``signoff run`` and its
 figure is met at the corners stated (the block benches, ``det_block``,
@@ -271,8 +271,8 @@ the part that would show it does not exist yet.
        fires a second pulse, clears X_BC and refills X_AB, so a right edge gives
        a full left pulse.
      - serious if chatter occurs
-     - None yet. The edge stage has 15 % hysteresis, and ngspice's transient
-       has no device noise, so the case cannot be shown on transistors here.
+     - None yet. ngspice's transient has no device noise, so the case cannot
+       be shown on transistors here.
      - none
      - open: not shown on transistors; listed as a risk in the datasheet notes
    * - 25
@@ -466,3 +466,10 @@ the part that would show it does not exist yet.
      - None yet; the cause was not studied.
      - ``make mc_fast`` (offline)
      - open (``edge_margin`` in ``signoff/pending``)
+   * - 43
+     - Documents gave the edge stage 15 % hysteresis; it has none. They called
+       PD only a power-down, yet the sequencer has no power-on reset.
+     - minor
+     - Corrected; the host holds PD high while the supplies come up.
+     - reading
+     - fixed

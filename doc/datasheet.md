@@ -35,7 +35,7 @@ EN_DET, MR and ML connect `ue_seq` to `ue_channel` and are not used by the host.
 | PHA, PHB, PHC | ue_channel | analog | receptor node | cathode of photodiode A, B or C, anode to VSSA |
 | IREF | ue_channel | analog | | the host sinks 10 nA from this pin and decouples it with 10 pF to VSSA |
 | SR, SL | ue_channel | analog | held at 0 V | return of the right and left cell's stack current, to VSSA or to a charge integrator's input |
-| PD | both | input | VDDD logic | power-down; asynchronous, clears the sequencer |
+| PD | both | input | VDDD logic | power-down; asynchronous, clears the sequencer. The host holds PD high while the supplies come up, because the sequencer has no power-on reset and only PD defines its state. |
 | CLK | ue_seq | input | VDDD logic, 100 kHz | counts the wake-up |
 | RST_PR | both | ue_seq to ue_channel | VDDD logic | receptor reset |
 | EN_DET | both | ue_seq to ue_channel | VDDD logic | enables the detectors and correlation cells |
@@ -71,10 +71,12 @@ and the gating of MOT_R and MOT_L does not use the clock.
 
 ## Wake-up
 
-While PD is high every output of `ue_seq` is low, the bias lines are off and the
-receptors' reset bus is clamped to VSSA. The host's 10 nA keeps flowing into
-IREF in power-down, so the pin stays at its level and the bias lines come up
-from it at release without a kick.
+The host holds PD high while the supplies come up, because `ue_seq` has no
+power-on reset and only PD defines its state. While PD is high every output of
+`ue_seq` is low, the bias lines are off and the receptors' reset bus is clamped
+to VSSA. The host's 10 nA keeps flowing into IREF in power-down, so the pin
+stays at its level and the bias lines come up from it at release without a
+kick.
 
 After PD falls, a two-stage synchroniser passes the release to the counter. The
 counter asserts RST_PR for 10 clock cycles, which pulls every receptor to the
@@ -283,7 +285,8 @@ the results above miss or only just meet.
   threshold, as the design review expected.
 - A re-rise (chatter) of an edge stage just after it falls would fire a second
   ON-set and give a full pulse in the wrong direction (design review, case 24).
-  The stage has about 15 % hysteresis, and ngspice's transient has no device
-  noise, so this has not been shown or excluded on transistors.
+  The stage has no hysteresis, and E can toggle several times as its input
+  rises slowly through theta. A re-rise after a fall has not been shown or
+  excluded on transistors.
 - The narrow-mark spacing at transits above 20 us has not been simulated (see
   Edge spacing of a narrow mark).

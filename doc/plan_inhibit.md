@@ -8,10 +8,10 @@ OFF-set detector at each location, and two ratioed correlation cells.
 ## The channel before the change
 
 An edge stage raises E while abs(V_A - V_B) exceeds its threshold theta (about
-7.8 mV at typical, tracking U_T, with about 15 % hysteresis) and gives the
-complement EB. The ON detector is a 600 fF MIM capacitor from E to the memory node
-X, discharged by a biased nMOS sink (0.25 nA), so X stays above the stack's
-threshold for W_on' (300 us or more at every corner) after E rises. The OFF
+7.8 mV at typical, tracking U_T) and gives the complement EB. The ON detector
+is a 600 fF MIM capacitor from E to the memory node X, discharged by a biased
+nMOS sink (0.25 nA), so X stays above the stack's threshold for W_on' (300 us or
+more at every corner) after E rises. The OFF
 detector is the same on EB with 360 fF and a 2.5 nA sink, giving a pulse Y of
 W_off' (60 us or more) after E falls. The right cell sinks I_R (about 20 to 30 nA)
 from its motion node while Y_AB and X_BC are both high, the left cell while Y_BC
